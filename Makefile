@@ -1,4 +1,4 @@
-# hursd2 make targets; signoff, ngspice and python3 with numpy and pytest must be on PATH
+# hursd2 make targets; signoff and ngspice must be on PATH, and the Python environment is built here
 
 CONFIG  := signoff/hursd2.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -7,26 +7,58 @@ VDD     ?=
 T       ?=
 JOBS    ?= $(shell nproc)
 
+# Python environment of the measurement scripts and their tests
+# The system interpreter is named, because a user's own python3 (pyenv, conda) may lack venv.
+SYSTEM_PYTHON ?= /usr/bin/python3
+VENV          := build/venv
+PYTHON_READY  := $(VENV)/ready
+export PATH   := $(CURDIR)/$(VENV)/bin:$(PATH)
+
 corner_flags = $(if $(CORNER),--corner $(CORNER)) $(if $(VDD),--at vdd=$(VDD)) $(if $(T),--at temp=$(T))
 
-.PHONY: typ corners test unit signoff clock clean
+.PHONY: typ corners crossings test unit signoff python clock clean
 
-typ:
+typ: $(PYTHON_READY)
 	signoff sim $(CONFIG) mod --corner tt -j $(JOBS) --out build/typ
 	@cat build/typ/spec/table.md
 
-corners:
+corners: $(PYTHON_READY)
 	signoff sim $(CONFIG) mod $(if $(corner_flags),$(corner_flags),--corner ss,ff,tt) -j $(JOBS) --out build/corners
 	signoff sim $(CONFIG) offset1 --corner tt --samples 50 -j $(JOBS) --out build/corners-offset
 	@cat build/corners/spec/table.md build/corners-offset/spec/table.md
 
+# Each block's short bench, and mod at +-0.5 of full scale, at the four crossings of the ranges
+# Every bench runs even when one misses a row, and the target fails at the end if any did.
+CROSSINGS       := ff_hot_lowvdd,ss_hot,ss_cold_fastrc,ff_cold_slowrc
+CROSSING_BENCHES := bias_start pm1 pm2 dacdrv comp noise1
+
+crossings: $(PYTHON_READY)
+	@status=0; \
+	for bench in $(CROSSING_BENCHES); do \
+	  signoff sim benches/crossings.toml $$bench --corner $(CROSSINGS) -j $(JOBS) --out build/crossings/$$bench \
+	    > build/crossings-$$bench.log 2>&1 || status=1; \
+	done; \
+	signoff sim benches/crossings.toml mod --corner $(CROSSINGS) --at vin_fs=-0.5,0.5 -j $(JOBS) --out build/crossings/mod \
+	  > build/crossings-mod.log 2>&1 || status=1; \
+	for bench in $(CROSSING_BENCHES) mod; do echo "## $$bench"; cat build/crossings-$$bench.log build/crossings/$$bench/spec/table.md; done; \
+	exit $$status
+
 test: unit signoff
 
-unit:
+unit: $(PYTHON_READY)
 	python3 -m pytest -q tests
 
-signoff:
+signoff: $(PYTHON_READY)
 	@set -e; for config in $(CONFIGS); do signoff run $$config -j $(JOBS); done
+
+python: $(PYTHON_READY)
+
+# python3-venv is installed with apt where the system interpreter can't make a venv (a fresh Debian)
+$(PYTHON_READY): requirements.txt
+	@$(SYSTEM_PYTHON) -c 'import ensurepip' 2>/dev/null || { apt-get update -qq && apt-get install -y -qq python3 python3-venv >/dev/null; }
+	$(SYSTEM_PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install -q --disable-pip-version-check -r requirements.txt
+	@touch $@
 
 clock: tests/cases/clk_5m12_20ps.inc
 
