@@ -1,4 +1,4 @@
-* hursd2 DAC phase timing: reference switch pulse widths and clock duty against the bench clock
+* hursd2 DAC phase timing: reference switch pulse widths, DAC1 pulse charge and clock duty against the bench clock
 .param tclk=195.3125n
 
 * supplies, one a block for the current figures
@@ -39,8 +39,8 @@ xbias vdd 0 en ib1 ib2 ibc bias
 xload1 ib1 ib1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xload2 ib2 ib2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 cw_ibc ibc 0 30f
-vx2p x2p_src 0 sin({vcm} 10m 250k 0 0 90)
-vx2n x2n_src 0 sin({vcm} -10m 250k 0 0 90)
+vx2p x2p_src 0 sin({vcm} 10m 1meg 0 0 90)
+vx2n x2n_src 0 sin({vcm} -10m 1meg 0 0 90)
 rx2p x2p_src x2p 500
 rx2n x2n_src x2n 500
 cw_x2p x2p 0 30f
@@ -51,10 +51,13 @@ cw_qb qb 0 20f
 cdecim q 0 10f
 
 * DAC driver on both loop networks
-* Summing nodes, outputs and inputs are held at vcm by a stiff source in place of the OTAs.
+* Summing nodes, outputs and inputs are held at vcm by a stiff source in place of the OTAs. The
+* DAC1 summing nodes have sources of their own, whose currents are the DAC1 currents.
 xdrv vdddrv 0 en ck q qb dp dpb dn dnb dz dzb dacdrv
 vhold hold 0 {vcm}
-xnet1 vdd 0 hold hold hold hold hold hold vrefp vrefn vcm dp dpb dn dnb dz dzb rst rstb rnet1
+vsump sump 0 {vcm}
+vsumn sumn 0 {vcm}
+xnet1 vdd 0 hold hold sump sumn hold hold vrefp vrefn vcm dp dpb dn dnb dz dzb rst rstb rnet1
 xnet2 vdd 0 hold hold hold hold hold hold vrefp vrefn vcm dp dpb dn dnb dz dzb rst rstb rnet2
 cw_dp dp 0 60f
 cw_dpb dpb 0 60f
@@ -98,14 +101,16 @@ meas dc thp when ileg=0.5*ifullp
 set thp = "$&thp"
 echo "switching thresholds: nmos $thn V, pmos $thp V"
 
-* 21 clock periods from 1.2 us, by then the bias and the comparator have settled
-* The step limit of 50 ps keeps the edge times within about 2 ps. Note that a limit of 20 ps
-* lands one rounding step short of a clock corner and stops the run with timestep too small.
-save v(vdd) v(clk) v(ck) v(dp) v(dpb) v(dn) v(dnb) i(vddbuf) i(vdddrv) i(vddcmp) i(vddwk)
-tran 10p 5.35u 0 50p
+* eight clock periods from 0.8 us, by then the bias and the comparator have settled
+* Edges are timed by the truncation error control, and the step limit of 1 ns only bounds the
+* flat stretches. Note that a limit of 20 ps lands one rounding step short of a clock corner and
+* stops the run with timestep too small.
+save v(vdd) v(clk) v(ck) v(dp) v(dpb) v(dn) v(dnb) i(vsump) i(vsumn) i(vddbuf) i(vdddrv) i(vddcmp) i(vddwk)
+tran 10p 2.45u 0 1n
 let half = 0.5*v(vdd)[0]
 let clock_fails = 0
 let pulse_fails = 0
+let charge_fails = 0
 if thn <= 0 | thp <= 0
   let pulse_fails = pulse_fails + 1
 end
@@ -113,10 +118,12 @@ let pulses_p = 0
 let pulses_n = 0
 let worst_edge = 0
 let worst_duty = 0
+let worst_refp = 0
+let worst_refn = 0
 let k = 1
-while k <= 21
+while k <= 8
   let tfall = -1
-  meas tran tfall when v(clk)=$&half fall=$&k td=1.2u
+  meas tran tfall when v(clk)=$&half fall=$&k td=0.8u
   let start = tfall - 1n
   let stop = tfall + 90n
   let lowin = -1
@@ -147,14 +154,47 @@ while k <= 21
     let pulse_fails = pulse_fails + 1
   end
   let worst_edge = max(worst_edge, max(abs(widthn - lowin), abs(widthp - lowin)))
+
+  * DAC1 charge as a width: pulse charge over the settled current, on both sides
+  * The window runs 40 ns past the pulse, so it holds the drain of the DAC node after the
+  * reference switch opens. The vcm-phase current before the pulse is taken off as baseline.
+  let before = tfall - 40n
+  let open = tfall - 5n
+  let settle = tfall + 60n
+  let close = tfall + 140n
+  foreach side sump sumn
+    let base = 1
+    let level = 1
+    let charge = 1
+    meas tran base avg i(v$side) from=$&before to=$&open
+    meas tran level avg i(v$side) from=$&settle to=$&stop
+    meas tran charge integ i(v$side) from=$&open to=$&close
+    if abs(level - base) < 1u | abs(base) > 0.1u
+      let charge_fails = charge_fails + 1
+    else
+      let error = (charge - base*(close - open))/(level - base) - lowin
+      * a current into the summing node means the DAC node sat at vrefp
+      if (level > base) = 1
+        if abs(error) > abs(worst_refp)
+          let worst_refp = error
+        end
+      else
+        if abs(error) > abs(worst_refn)
+          let worst_refn = error
+        end
+      end
+    end
+  end
   let k = k + 1
 end
 
 * block currents over the same window
-meas tran ibuf avg i(vddbuf) from=1.2u to=5.3016u
-meas tran idrv avg i(vdddrv) from=1.2u to=5.3016u
-meas tran icmp avg i(vddcmp) from=1.2u to=5.3016u
-meas tran iwk avg i(vddwk) from=1.2u to=5.3016u
+let from = 0.8u
+let to = 0.8u + 8*195.3125n
+meas tran ibuf avg i(vddbuf) from=$&from to=$&to
+meas tran idrv avg i(vdddrv) from=$&from to=$&to
+meas tran icmp avg i(vddcmp) from=$&from to=$&to
+meas tran iwk avg i(vddwk) from=$&from to=$&to
 let idd_clkbuf_ua = -ibuf*1e6
 let idd_dacdrv_ua = -idrv*1e6
 let idd_comp_ua = -icmp*1e6
@@ -173,6 +213,15 @@ if clock_fails = 0
   echo "duty_skew_ns = $&duty_skew_ns"
 else
   echo "a clock measure failed, so duty_skew_ns is not printed"
+end
+if clock_fails = 0 & charge_fails = 0 & pulses_p > 0 & pulses_n > 0
+  let refp_ns = worst_refp*1e9
+  let refn_ns = worst_refn*1e9
+  echo "DAC1 charge width against the clock low time, worst return from vrefp: $&refp_ns ns, from vrefn: $&refn_ns ns"
+  let charge_skew_ns = max(abs(refp_ns), abs(refn_ns))
+  echo "charge_skew_ns = $&charge_skew_ns"
+else
+  echo "a DAC charge measure failed or a phase never pulsed, so charge_skew_ns is not printed"
 end
 .endc
 .end

@@ -9,9 +9,9 @@ ven en_src 0 pwl(0 0 100n 0 101n {vdd} 3100n {vdd} 3101n 0)
 set num_threads=1
 
 * latch nodes that must sit at a rail in power-down
-set latch_nodes = ( q ready xdut.ck xdut.qb xdut.rst xdut.rstb xdut.dp xdut.dn xdut.dz xdut.xcomp.lp xdut.xcomp.ln xdut.xcomp.set xdut.xcomp.reset xdut.xwake.m1 xdut.xwake.q1 xdut.xwake.m2 xdut.xwake.q2 xdut.xwake.m3 xdut.xwake.q3 xdut.xwake.m4 xdut.xwake.q4 xdut.xwake.m5 xdut.xwake.q5 xdut.xwake.holding )
+set latch_nodes = ( q ready xdut.ck xdut.qb xdut.rst xdut.rstb xdut.dp xdut.dn xdut.dz xdut.xcomp.lp xdut.xcomp.ln xdut.xcomp.set xdut.xcomp.reset xdut.xwake.xstage1.m xdut.xwake.q1 xdut.xwake.xstage2.m xdut.xwake.q2 xdut.xwake.xstage3.m xdut.xwake.q3 xdut.xwake.xstage4.m xdut.xwake.q4 xdut.xwake.xstage5.m xdut.xwake.q5 xdut.xwake.holding )
 let total = 0
-save i(vdd) v(vdd)
+save i(vdd) v(vdd) i(vinp_src) i(vinn_src)
 foreach node $latch_nodes
   save v($node)
   let total = total + 1
@@ -22,6 +22,12 @@ tran 1n 9.2u 0 2n
 let idd = 1
 meas tran idd avg i(vdd) from=6u to=8.9297u
 meas tran supply avg v(vdd) from=6u to=8.9297u
+
+* input current, out of vinp and into vinn, through Rin and the DAC resistors parked at vcm
+let inp = 1
+let inn = -1
+meas tran inp avg i(vinp_src) from=6u to=8.9297u
+meas tran inn avg i(vinn_src) from=6u to=8.9297u
 
 * every latch node must sit at a rail: its distance from the nearer rail, worst over the window
 let off_rail = 0
@@ -45,6 +51,12 @@ if idd lt 0 & checked eq total & off_rail le 0.1
   echo "idd_ua = $&idd_ua"
 else
   echo "pd: a latch node sits away from the rails or a measure failed, so idd_ua is not printed"
+end
+if inp lt 0 & inn gt 0
+  let iin_ua = 0.5*(inn - inp)*1e6
+  echo "iin_ua = $&iin_ua"
+else
+  echo "pd: an input current measure failed or has the wrong sign, so iin_ua is not printed"
 end
 .endc
 .end

@@ -1,5 +1,6 @@
 * Loop gains of an OTA in its integrator, shared by pm1 and pm2
-* The deck names the broken output xp, xn, the bias line source vib and the OTA supply branch vsup.
+* The deck names the OTA outputs op, on, the broken outputs xp, xn, the bias line source vib and the
+* OTA supply branch vsup.
 .control
 set num_threads=1
 
@@ -12,15 +13,16 @@ if ibias_ua < 2.5
   quit
 end
 
-* headroom at the operating point, in mV
-let vdsat_tail = max(abs(@m.xota.xmtail.msky130_fd_pr__pfet_01v8[vdsat]), abs(@m.xota.xmtailcm.msky130_fd_pr__pfet_01v8[vdsat]))
-let tail_mv = 1000*(abs(@m.xota.xmtail.msky130_fd_pr__pfet_01v8[vds]) - vdsat_tail)
-let pair_mv = 1000*(abs(@m.xota.xm1p.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xota.xm1p.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
-* output device at the bottom of the swing, vcm - 0.5 V
-let out_mv = 1000*(v(vcm) - 0.5 - abs(@m.xota.xm6p.msky130_fd_pr__nfet_01v8[vdsat]))
-echo "tail_mv = $&tail_mv"
-echo "pair_mv = $&pair_mv"
-echo "out_mv = $&out_mv"
+* output common mode at the operating point
+* The OTA also has a latched state with both outputs at a rail, and every figure below trusts
+* the operating point, so no margin is printed when the output common mode is off by over 50 mV.
+let cm_error = abs(0.5*(v(op) + v(on)) - v(vcm))
+let cm_error_mv = 1000*cm_error
+echo "cm_error_mv = $&cm_error_mv"
+if cm_error > 0.05
+  echo "the output common mode is away from vcm, so no margin is printed"
+  quit
+end
 
 * differential loop, voltage injection
 alter @vbrkp[acmag] = 0.5
