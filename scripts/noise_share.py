@@ -32,8 +32,8 @@ def read_totals(path):
             value = float(match.group(2))
         except ValueError:
             raise BenchError(f"{path}:{number}: unreadable number: {match.group(2)}") from None
-        if not math.isfinite(value) or value < 0:
-            raise BenchError(f"{path}:{number}: noise {value} is not a finite magnitude")
+        if value < 0:
+            raise BenchError(f"{path}:{number}: noise {value} is not a magnitude")
         if match.group(1) is None:
             total = value
         else:
@@ -55,6 +55,14 @@ def device_totals(entries):
 def block_share(path, instance):
     total, entries = read_totals(path)
     devices = device_totals(entries)
+    if not math.isfinite(total) or not all(math.isfinite(value) for value in devices.values()):
+        raise BenchError(f"{path}: the total or a device's total is not finite")
+
+    # A fully-on switch at zero drain voltage can give nan channel noise in the BSIM4 model. Its
+    # device total then leaves that part out, so such a sub-entry is named and the run goes on.
+    for name, value in entries.items():
+        if name not in devices and not math.isfinite(value):
+            print(f"noise_share: {name} is {value}, so its device's total lacks that part", file=sys.stderr)
     added = math.sqrt(sum(value ** 2 for value in devices.values()))
     if abs(added - total) > SUM_TOLERANCE * total:
         raise BenchError(f"device entries add up to {added:.4g} V, not to the total of {total:.4g} V")

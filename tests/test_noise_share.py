@@ -88,6 +88,18 @@ def test_garbled_input_fails(tmp_path, text):
     assert "ota1_nv" not in result.stdout
 
 
+def test_nan_sub_entry_named_and_left_out(tmp_path):
+    lines = contributions().splitlines()
+    first = next(index for index, line in enumerate(lines) if ".id = " in line)
+    lines[first] = lines[first].split("=")[0] + "= nan"
+    path = tmp_path / "noise.txt"
+    path.write_text("\n".join(lines) + "\n")
+    result = run(path)
+    assert result.returncode == 0, result.stderr
+    assert figure(result.stdout) == pytest.approx(5e-6 / 3 / math.sqrt(19980) * 1e9, rel=1e-4)
+    assert ".id is nan" in result.stderr
+
+
 def test_absent_instance_fails(tmp_path):
     path = tmp_path / "noise.txt"
     path.write_text(contributions())
