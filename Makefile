@@ -6,10 +6,11 @@ CORNER  ?=
 VDD     ?=
 T       ?=
 JOBS    ?= $(shell nproc)
+PYTHON_EXE ?= python3
 
 corner_flags = $(if $(CORNER),--corner $(CORNER)) $(if $(VDD),--at vdd=$(VDD)) $(if $(T),--at temp=$(T))
 
-.PHONY: typ corners test unit signoff clock clean
+.PHONY: typ corners core gds test unit signoff clock clean
 
 typ:
 	signoff sim $(CONFIG) mod --corner tt -j $(JOBS) --out build/typ
@@ -19,6 +20,15 @@ corners:
 	signoff sim $(CONFIG) mod $(if $(corner_flags),$(corner_flags),--corner ss,ff,tt) -j $(JOBS) --out build/corners
 	signoff sim $(CONFIG) offset1 --corner tt --samples 50 -j $(JOBS) --out build/corners-offset
 	@cat build/corners/spec/table.md build/corners-offset/spec/table.md
+
+gds:
+	$(PYTHON_EXE) layout/core.py
+
+core: gds
+	signoff run signoff/core.toml -j $(JOBS)
+	signoff sim $(CONFIG) pm1 --corner tt,ss,ff -j $(JOBS) --out build/core-pm1
+	signoff sim $(CONFIG) mod --corner tt --at vin_fs=0.5 -j $(JOBS) --out build/core-mod
+	@cat build/core-pm1/spec/table.md build/core-mod/spec/table.md
 
 test: unit signoff
 

@@ -76,27 +76,4 @@ xmoff_nfast nfast enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as
 xmoff_nbias nbias enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmoff_dump cm_dump enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmoff_mirror cm_mirror enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* wire estimates
-cw_enb enb vss 5f $ wire estimate, to the clamps
-cw_nbias nbias vss 10f $ wire estimate
-cw_nbias_s nbias_s vss 2f $ wire estimate
-cw_pout pout vss 10f $ wire estimate, across both output sources
-cw_nfast nfast vss 2f $ wire estimate
-cw_tail tail vss 20f $ wire estimate, across the input pair
-cw_o1p o1p vss 15f $ wire estimate
-cw_o1n o1n vss 15f $ wire estimate
-cw_degen_p degen_p vss 3f $ wire estimate
-cw_degen_n degen_n vss 3f $ wire estimate
-cw_foot_p foot_p vss 3f $ wire estimate
-cw_foot_n foot_n vss 3f $ wire estimate
-cw_zero_p zero_p vss 5f $ wire estimate
-cw_zero_n zero_n vss 5f $ wire estimate
-cw_outp outp vss 20f $ wire estimate
-cw_outn outn vss 20f $ wire estimate
-cw_cms cms vss 5f $ wire estimate
-cw_cm_tail cm_tail vss 5f $ wire estimate
-cw_cm_dump cm_dump vss 3f $ wire estimate
-cw_cm_mirror cm_mirror vss 3f $ wire estimate
-cw_tail_ctrl tail_ctrl vss 8f $ wire estimate
 .ends ota1
