@@ -1,4 +1,4 @@
-# hursd2 make targets; signoff and ngspice must be on PATH, and the Python environment is built here
+# hursd2 make targets; signoff, ngspice, magic and netgen must be on PATH, and the Python environment is built here
 
 CONFIG  := signoff/hursd2.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -16,13 +16,13 @@ export PATH   := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 corner_flags = $(if $(CORNER),--corner $(CORNER)) $(if $(VDD),--at vdd=$(VDD)) $(if $(T),--at temp=$(T))
 
-.PHONY: typ corners crossings test unit signoff python clock clean
+.PHONY: typ corners crossings core gds test unit signoff python clock clean
 
-typ: $(PYTHON_READY)
+typ: gds
 	signoff sim $(CONFIG) mod --corner tt -j $(JOBS) --out build/typ
 	@cat build/typ/spec/table.md
 
-corners: $(PYTHON_READY)
+corners: gds
 	signoff sim $(CONFIG) mod $(if $(corner_flags),$(corner_flags),--corner ss,ff,tt) -j $(JOBS) --out build/corners
 	signoff sim $(CONFIG) offset1 --corner tt --samples 50 -j $(JOBS) --out build/corners-offset
 	@cat build/corners/spec/table.md build/corners-offset/spec/table.md
@@ -32,7 +32,7 @@ corners: $(PYTHON_READY)
 CROSSINGS       := ff_hot_lowvdd,ss_hot,ss_cold_fastrc,ff_cold_slowrc
 CROSSING_BENCHES := bias_start pm1 pm2 dacdrv comp noise1
 
-crossings: $(PYTHON_READY)
+crossings: gds
 	@status=0; \
 	for bench in $(CROSSING_BENCHES); do \
 	  signoff sim benches/crossings.toml $$bench --corner $(CROSSINGS) -j $(JOBS) --out build/crossings/$$bench \
@@ -43,12 +43,21 @@ crossings: $(PYTHON_READY)
 	for bench in $(CROSSING_BENCHES) mod; do echo "## $$bench"; cat build/crossings-$$bench.log build/crossings/$$bench/spec/table.md; done; \
 	exit $$status
 
+gds: $(PYTHON_READY)
+	python3 layout/core.py
+
+core: gds
+	signoff run signoff/core.toml -j $(JOBS)
+	signoff sim $(CONFIG) pm1 --corner tt,ss,ff -j $(JOBS) --out build/core-pm1
+	signoff sim $(CONFIG) mod --corner tt --at vin_fs=0.5 -j $(JOBS) --out build/core-mod
+	@cat build/core-pm1/spec/table.md build/core-mod/spec/table.md
+
 test: unit signoff
 
 unit: $(PYTHON_READY)
 	python3 -m pytest -q tests
 
-signoff: $(PYTHON_READY)
+signoff: gds
 	@set -e; for config in $(CONFIGS); do signoff run $$config -j $(JOBS); done
 
 python: $(PYTHON_READY)
