@@ -16,9 +16,12 @@ typ:
 	@cat build/typ/spec/table.md
 
 corners:
-	signoff sim $(CONFIG) mod $(if $(corner_flags),$(corner_flags),--corner ss,ff,tt) -j $(JOBS) --out build/corners
+	signoff sim $(CONFIG) mod $(if $(strip $(corner_flags)),$(corner_flags),--corner ss,ff,tt) -j $(JOBS) --out build/corners
 	signoff sim $(CONFIG) offset1 --corner tt --samples 50 -j $(JOBS) --out build/corners-offset
+	signoff sim $(CONFIG) mod --corner tt --at vin_fs=0 --samples 8 -j $(JOBS) --out build/corners-mismatch
 	@cat build/corners/spec/table.md build/corners-offset/spec/table.md
+	python3 scripts/mismatch_spread.py input_estimate build/corners-mismatch/spec/mod/tt_vin_fs_0.0_sample_*/post.log \
+		--count 8 --scale 800 --unit mV
 
 test: unit signoff
 

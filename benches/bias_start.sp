@@ -1,4 +1,5 @@
 * hursd2 bias start-up under a slow supply ramp and after a short power-down
+.include bias.inc
 xbias vdd_bias 0 en ib1 ib2 ibc bias
 
 * loads, the two OTAs with inputs at vcm and the comparator's diode PMOS
@@ -21,7 +22,7 @@ rcm vcm_src vcm 10
 ven en_src 0 pwl(0 0 100u {vdd} 140u {vdd} 140.01u 0 145u 0 145.01u {vdd})
 ren en_src en 1k
 
-.save v(xbias.nres) i(vdd_bias)
+.save i(vdd_bias) @m.xbias.xmn2.msky130_fd_pr__nfet_01v8[id]
 .save @m.xbias.xmsu.msky130_fd_pr__nfet_01v8[id] @m.xbias.xmkeep.msky130_fd_pr__pfet_01v8[id] @m.xbias.xmarmbp.msky130_fd_pr__pfet_01v8[id]
 .save @m.xbias.xmo1.msky130_fd_pr__nfet_01v8[id] @m.xbias.xmo2.msky130_fd_pr__nfet_01v8[id] @m.xbias.xmoc.msky130_fd_pr__nfet_01v8[id]
 
@@ -29,10 +30,8 @@ ren en_src en 1k
 set num_threads=1
 tran 5n 160u 0 10n
 
-* bias current through the reference resistor
-* The resistor is taken at its nominal 25.81k. Only ratios of this current are judged, so the
-* res corner cancels.
-let ibias = v(xbias.nres)/25.81e3
+* bias current, the drain current of mn2, which is all that flows in the reference resistor
+let ibias = abs(@m.xbias.xmn2.msky130_fd_pr__nfet_01v8[id])
 let iota1 = abs(@m.xbias.xmo1.msky130_fd_pr__nfet_01v8[id])
 let iota2 = abs(@m.xbias.xmo2.msky130_fd_pr__nfet_01v8[id])
 let icomp = abs(@m.xbias.xmoc.msky130_fd_pr__nfet_01v8[id])
@@ -77,13 +76,13 @@ meas tran tota2 max late_ota2 from=145u to=160u
 meas tran tcomp max late_comp from=145u to=160u
 
 * figures
-* A bias that is still below half its design value (2.42 uA here) never started, and that counts
-* as an error of the whole bias current.
+* A bias that is still below half its design value never started, and that counts as an error of
+* the whole bias current.
 let found = ibias_ramp gt -1 and ibias_wake gt -1 and istart_ramp gt -1 and istart_wake gt -1
 if found
   let ibias_final = max(ibias_ramp, ibias_wake)
   let istart_final = max(istart_ramp, istart_wake)
-  if ibias_final lt 1.21u
+  if ibias_final lt 0.5e-6*bias_design_ua
     echo bias_start: the bias did not start
     let error_pct = 100
   else

@@ -2,15 +2,20 @@
 .param vin_fs=0
 .include mod_rig.inc
 
-* first wake at 0.1 us, power-down at 3.1 us, measured wake at 6.1 us
-ven en_src 0 pwl(0 0 100n 0 101n {vdd} 3100n {vdd} 3101n 0 6100n 0 6101n {vdd})
+* first wake at 0.1 us, power-down at 2.1 us, measured wake at 3.5609 us
+* The measured wake is 13 clock periods earlier than the 6.1 us it once was, so it meets the clock at
+* the same phase and wake_us stays comparable with earlier runs.
+ven en_src 0 pwl(0 0 100n 0 101n {vdd} 2100n {vdd} 2101n 0 3560.9375n 0 3561.9375n {vdd})
 
 .control
 set num_threads=1
-save v(q) v(clk) v(en) v(vdd) i(vdd) v(inp_src) v(inn_src) v(vrefp_src) v(vrefn_src) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.xbias.nres)
-tran 1n 60.2u 0 2n
+save v(q) v(clk) v(en) v(vdd) i(vdd) v(inp_src) v(inn_src) v(vrefp_src) v(vrefn_src) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) @m.xdut.xbias.xmn2.msky130_fd_pr__nfet_01v8[id]
+tran 10n 57.7u 0 10n
+
+* bias current, the drain current of mn2, which is all that flows in the reference resistor
+let ibias = @m.xdut.xbias.xmn2.msky130_fd_pr__nfet_01v8[id]
 set wr_singlescale
 set wr_vecnames
-wrdata mod.dat v(q) v(clk) v(en) v(vdd) i(vdd) v(inp_src) v(inn_src) v(vrefp_src) v(vrefn_src) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.xbias.nres)
+wrdata mod.dat v(q) v(clk) v(en) v(vdd) i(vdd) v(inp_src) v(inn_src) v(vrefp_src) v(vrefn_src) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) ibias
 .endc
 .end

@@ -1,5 +1,11 @@
 * Modulator rig shared by the mod and pd benches: supply, references, input, clock and the modulator.
 * The deck sets vin_fs and drives en_src.
+
+* mod and pd run at reltol=1e-3, against 1e-4 for the other benches. This line comes after the
+* configuration's options and overrides them. pd then takes 0.65 of its former CPU time, mod about
+* 0.35 together with its 10 ns step limit, and the mod input estimate moves by under 1e-4 of full scale.
+.options reltol=1e-3
+
 .include ../analog/integ1.spice
 .include ../analog/integ2.spice
 .include ../analog/mod2.spice

@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
-"""Figures of the modulator bench: density, density_error, wake_us and active_mw, from the wrdata file it writes."""
+"""Figures of the modulator bench: density, density_error, wake_us, active_mw and the corrected input estimate."""
 import argparse
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -12,6 +13,7 @@ WINDOW_DELAY = 4e-6   # window opens this long after the measured wake
 BIAS_TOLERANCE = 0.01
 CM_TOLERANCE = 10e-3
 FINAL_PERIODS = 20    # periods averaged for a final value
+K1_NOMINAL = 2 / 7    # T/(Rin C1)
 
 
 class BenchError(Exception):
@@ -87,14 +89,40 @@ def input_fs(data, window):
     return float(np.mean(differential / full_scale))
 
 
-def wake_time(data, supply, wake, bias_ohm, bias_ua):
+def input_estimate(data, supply, falls):
+    """Input in full-scale units from the bits and the first integrator's change across the window.
+
+    Over each clock period x1 steps by k1 (u - d), so u = mean(d) + (x1 end - x1 start) / (N k1). k1 moves
+    with the RC corner, so it is fitted from the same steps against d.
+    """
+    time = column(data, "time")
+    bits = np.where(np.interp(falls, time, column(data, "v(q)")) > supply / 2, 1.0, -1.0)
+    inside = (time >= falls[0]) & (time <= falls[-1])
+    full_scale = np.mean(column(data, "v(vrefp_src)")[inside] - column(data, "v(vrefn_src)")[inside])
+    x1 = (np.interp(falls, time, column(data, "v(xdut.x1p)"))
+          - np.interp(falls, time, column(data, "v(xdut.x1n)"))) / full_scale
+
+    # x1 is sampled where the pulse of bit k starts, so step k holds bit k's charge. The last bit has no
+    # sample after its pulse, so N is one less than the window.
+    steps = np.diff(x1)
+    pulses = bits[:-1]
+    if np.all(pulses == pulses[0]):
+        raise BenchError("q never changes in the window, so the first integrator's gain can't be fitted")
+    fit = np.linalg.lstsq(np.column_stack([np.ones_like(pulses), pulses]), steps, rcond=None)[0]
+    k1 = -fit[1]
+    if not 0.5 * K1_NOMINAL < k1 < 2 * K1_NOMINAL:
+        raise BenchError(f"fitted k1 = {k1:.4g} against {K1_NOMINAL:.4g} nominal; x1 has the wrong sign or scale")
+    return float(pulses.mean() + (x1[-1] - x1[0]) / (len(steps) * k1)), float(k1)
+
+
+def wake_time(data, supply, wake, bias_ua):
     """Time from the wake until the bias current and both output common modes stay settled, per clock period."""
     time = column(data, "time")
     edges = crossings(time, column(data, "v(clk)"), supply / 2, rising=True)
     edges = edges[(edges >= wake) & (edges <= time[-1])]
     if len(edges) < FINAL_PERIODS + 2:
         raise BenchError("too few clock periods after the wake")
-    bias = period_means(time, column(data, "v(xdut.xbias.nres)"), edges) / bias_ohm
+    bias = period_means(time, np.abs(column(data, "ibias")), edges)
     cm1 = period_means(time, (column(data, "v(xdut.x1p)") + column(data, "v(xdut.x1n)")) / 2, edges)
     cm2 = period_means(time, (column(data, "v(xdut.x2p)") + column(data, "v(xdut.x2n)")) / 2, edges)
     final = slice(-FINAL_PERIODS, None)
@@ -117,13 +145,32 @@ def active_power(data, window):
     return float(period_means(time, power, np.array([window[0], window[-1]]))[0])
 
 
-def figures(data, bias_ohm, bias_ua):
+def design_current(path):
+    """The bias reference's design current in uA, from the .csparam line that the benches include."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path}: no such file")
+    found = re.findall(r"^\.csparam\s+bias_design_ua\s*=\s*(\S+)\s*$", path.read_text(), re.MULTILINE)
+    if len(found) != 1:
+        raise BenchError(f"{path}: expected one line '.csparam bias_design_ua = VALUE', found {len(found)}")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise BenchError(f"{path}: bias_design_ua is not a number ({found[0]})") from None
+    if not 0 < value < 1e3:
+        raise BenchError(f"{path}: bias_design_ua = {value} is not a current in uA")
+    return value
+
+
+def figures(data, bias_ua):
     supply = float(np.median(column(data, "v(vdd)")))
     wake = measured_wake(data, supply)
     value, window = density(data, supply, wake)
     target = input_fs(data, window)
-    settle, bias_final = wake_time(data, supply, wake, bias_ohm, bias_ua)
+    estimate, k1 = input_estimate(data, supply, window)
+    settle, bias_final = wake_time(data, supply, wake, bias_ua)
     result = {"density": value, "density_error": abs(value - target), "vin_fs_measured": target,
+              "input_estimate": estimate, "estimate_error": abs(estimate - target), "k1": k1,
               "active_mw": active_power(data, window) * 1e3, "bias_ua_final": bias_final * 1e6}
     if settle is not None:
         result["wake_us"] = settle * 1e6
@@ -133,12 +180,11 @@ def figures(data, bias_ohm, bias_ua):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("data", nargs="?", help="wrdata file (default: mod.dat in $SIGNOFF_DIR)")
-    parser.add_argument("--bias-ohm", type=float, required=True, help="nominal resistor of the bias reference")
-    parser.add_argument("--bias-ua", type=float, required=True, help="design value of the bias reference current")
+    parser.add_argument("--bias-include", default="benches/bias.inc", help="include that holds bias_design_ua")
     args = parser.parse_args(argv)
     path = args.data or Path(os.environ.get("SIGNOFF_DIR", ".")) / "mod.dat"
     try:
-        result = figures(read_wrdata(path), args.bias_ohm, args.bias_ua)
+        result = figures(read_wrdata(path), design_current(args.bias_include))
     except BenchError as error:
         print(f"mod_figures: {error}", file=sys.stderr)
         return 1

@@ -13,8 +13,7 @@ SUPPLY = 1.8
 WAKE = 6.1e-6
 STEP = 1e-9
 COLUMNS = ["time", "v(q)", "v(clk)", "v(en)", "v(vdd)", "i(vdd)", "v(inp_src)", "v(inn_src)", "v(vrefp_src)",
-           "v(vrefn_src)", "v(xdut.x1p)", "v(xdut.x1n)", "v(xdut.x2p)", "v(xdut.x2n)", "v(xdut.xbias.nres)"]
-BIAS_OHM = 100e3
+           "v(vrefn_src)", "v(xdut.x1p)", "v(xdut.x1n)", "v(xdut.x2p)", "v(xdut.x2n)", "ibias"]
 BIAS_UA = 5.0
 
 
@@ -23,7 +22,17 @@ def settle(time, start, end, before, after):
     return np.interp(time, [start, end], [before, after])
 
 
-def bench_data(bits, vin_fs, bias_at=1.0e-6, cm1_at=0.5e-6, cm2_at=0.6e-6, current=300e-6, bias_final=0.5):
+def first_integrator(time, rises, bits, u, k1):
+    """Differential x1 in full-scale units for dx1/dt = (u - 2d)/tau1, bit k's pulse 3 ns after fall k to 3 ns
+    after rise k + 1."""
+    starts = rises + PERIOD / 2 + 3e-9
+    pulses = np.asarray(bits, dtype=float)[np.arange(len(rises)) % len(bits)] * 2 - 1
+    inside = np.clip(time[:, None] - starts[None, :], 0, PERIOD / 2)
+    return k1 / PERIOD * (u * time - 2 * inside @ pulses)
+
+
+def bench_data(bits, vin_fs, bias_at=1.0e-6, cm1_at=0.5e-6, cm2_at=0.6e-6, current=300e-6, bias_final=5e-6,
+               u=None, k1=2 / 7):
     """What the deck would write: bit k of q holds from 3 ns after rising edge k to 3 ns after edge k + 1."""
     time = np.arange(0, 60.2e-6, STEP)
     periods = int(time[-1] / PERIOD) + 2
@@ -36,16 +45,17 @@ def bench_data(bits, vin_fs, bias_at=1.0e-6, cm1_at=0.5e-6, cm2_at=0.6e-6, curre
     q = np.where(np.asarray(bits)[index % len(bits)] > 0, SUPPLY, 0.0)
     en = np.where((time > 0.1e-6) & (time < 3.1e-6) | (time > WAKE), SUPPLY, 0.0)
     cm = 0.7
+    x1 = 0.8 * first_integrator(time, rises, bits, vin_fs if u is None else u, k1)
     data = {
         "time": time, "v(q)": q, "v(clk)": clock, "v(en)": en, "v(vdd)": np.full_like(time, SUPPLY),
         "i(vdd)": np.full_like(time, -current), "v(inp_src)": np.full_like(time, 0.7 + 0.4 * vin_fs),
         "v(inn_src)": np.full_like(time, 0.7 - 0.4 * vin_fs), "v(vrefp_src)": np.full_like(time, 1.1),
         "v(vrefn_src)": np.full_like(time, 0.3),
-        "v(xdut.x1p)": settle(time, WAKE, WAKE + cm1_at, 0.4, cm) + 0.05,
-        "v(xdut.x1n)": settle(time, WAKE, WAKE + cm1_at, 0.4, cm) - 0.05,
+        "v(xdut.x1p)": settle(time, WAKE, WAKE + cm1_at, 0.4, cm) + x1 / 2,
+        "v(xdut.x1n)": settle(time, WAKE, WAKE + cm1_at, 0.4, cm) - x1 / 2,
         "v(xdut.x2p)": settle(time, WAKE, WAKE + cm2_at, 0.4, cm) + 0.1,
         "v(xdut.x2n)": settle(time, WAKE, WAKE + cm2_at, 0.4, cm) - 0.1,
-        "v(xdut.xbias.nres)": settle(time, WAKE, WAKE + bias_at, 0.0, bias_final),
+        "ibias": settle(time, WAKE, WAKE + bias_at, 0.0, bias_final),
     }
     return data
 
@@ -57,20 +67,20 @@ def write(path, data):
 
 
 def test_density_of_three_quarters_ones_is_half():
-    result = mod_figures.figures(bench_data([1, 1, 1, 0], 0.5), BIAS_OHM, BIAS_UA)
+    result = mod_figures.figures(bench_data([1, 1, 1, 0], 0.5), BIAS_UA)
     assert result["density"] == pytest.approx(0.5, abs=1e-9)
     assert result["density_error"] == pytest.approx(0.0, abs=1e-6)
 
 
 def test_density_sign_follows_q():
-    result = mod_figures.figures(bench_data([0, 0, 0, 1], -0.5), BIAS_OHM, BIAS_UA)
+    result = mod_figures.figures(bench_data([0, 0, 0, 1], -0.5), BIAS_UA)
     assert result["density"] == pytest.approx(-0.5, abs=1e-9)
-    flipped = mod_figures.figures(bench_data([0, 0, 0, 1], 0.5), BIAS_OHM, BIAS_UA)
+    flipped = mod_figures.figures(bench_data([0, 0, 0, 1], 0.5), BIAS_UA)
     assert flipped["density_error"] == pytest.approx(1.0, abs=1e-6)
 
 
 def test_error_is_a_magnitude_against_the_measured_input():
-    result = mod_figures.figures(bench_data([1, 0], 0.25), BIAS_OHM, BIAS_UA)
+    result = mod_figures.figures(bench_data([1, 0], 0.25), BIAS_UA)
     assert result["vin_fs_measured"] == pytest.approx(0.25, abs=1e-9)
     assert result["density_error"] == pytest.approx(0.25, abs=1e-6)
 
@@ -85,33 +95,78 @@ def test_q_is_sampled_at_falling_edges_in_the_window():
 
 
 def test_wake_is_the_last_of_bias_and_both_common_modes():
-    late_bias = mod_figures.figures(bench_data([1, 0], 0.0, bias_at=1.2e-6, cm1_at=0.5e-6, cm2_at=0.3e-6), BIAS_OHM, BIAS_UA)
-    late_cm2 = mod_figures.figures(bench_data([1, 0], 0.0, bias_at=0.3e-6, cm1_at=0.5e-6, cm2_at=1.6e-6), BIAS_OHM, BIAS_UA)
-    late_cm1 = mod_figures.figures(bench_data([1, 0], 0.0, bias_at=0.3e-6, cm1_at=1.6e-6, cm2_at=0.5e-6), BIAS_OHM, BIAS_UA)
+    late_bias = mod_figures.figures(bench_data([1, 0], 0.0, bias_at=1.2e-6, cm1_at=0.5e-6, cm2_at=0.3e-6), BIAS_UA)
+    late_cm2 = mod_figures.figures(bench_data([1, 0], 0.0, bias_at=0.3e-6, cm1_at=0.5e-6, cm2_at=1.6e-6), BIAS_UA)
+    late_cm1 = mod_figures.figures(bench_data([1, 0], 0.0, bias_at=0.3e-6, cm1_at=1.6e-6, cm2_at=0.5e-6), BIAS_UA)
     assert late_bias["wake_us"] == pytest.approx(1.2, abs=0.2)
     assert late_cm2["wake_us"] == pytest.approx(1.6, abs=0.2)
     assert late_cm1["wake_us"] == pytest.approx(1.6, abs=0.2)
 
 
 def test_failed_bias_start_gives_no_wake():
-    result = mod_figures.figures(bench_data([1, 0], 0.0, bias_final=0.2), BIAS_OHM, BIAS_UA)
+    result = mod_figures.figures(bench_data([1, 0], 0.0, bias_final=2e-6), BIAS_UA)
     assert "wake_us" not in result
     assert result["bias_ua_final"] == pytest.approx(2.0, rel=1e-3)
 
 
 def test_active_power():
-    result = mod_figures.figures(bench_data([1, 0], 0.0, current=300e-6), BIAS_OHM, BIAS_UA)
+    result = mod_figures.figures(bench_data([1, 0], 0.0, current=300e-6), BIAS_UA)
     assert result["active_mw"] == pytest.approx(0.54, rel=1e-6)
+
+
+# The 1 ns grid puts the clock edges within about 0.5 ns, which is worth a few 1e-6 of the estimate.
+@pytest.mark.parametrize("u, bits", [(0.5031, [1, 1, 1, 0]), (-0.4987, [0, 0, 0, 1]), (0.0004, [1, 0])])
+def test_input_estimate_resolves_what_the_count_cannot(u, bits):
+    result = mod_figures.figures(bench_data(bits, u), BIAS_UA)
+    assert result["input_estimate"] == pytest.approx(u, abs=1e-5)
+    assert result["estimate_error"] == pytest.approx(0.0, abs=1e-5)
+    assert result["density_error"] > 3e-4
+
+
+def test_estimate_error_is_the_distance_from_the_applied_input():
+    low = mod_figures.figures(bench_data([1, 1, 1, 0], 0.49, u=0.5), BIAS_UA)
+    high = mod_figures.figures(bench_data([1, 1, 1, 0], 0.51, u=0.5), BIAS_UA)
+    assert low["estimate_error"] == pytest.approx(0.01, abs=1e-5)
+    assert high["estimate_error"] == pytest.approx(0.01, abs=1e-5)
+
+
+@pytest.mark.parametrize("k1", [0.22, 2 / 7, 0.36])
+def test_k1_is_fitted_over_the_rc_corners(k1):
+    result = mod_figures.figures(bench_data([1, 1, 1, 0], 0.5, u=0.5031, k1=k1), BIAS_UA)
+    assert result["k1"] == pytest.approx(k1, rel=1e-3)
+    assert result["input_estimate"] == pytest.approx(0.5031, abs=1e-5)
+
+
+def test_swapped_x1_fails():
+    data = bench_data([1, 1, 1, 0], 0.5, u=0.5031)
+    data["v(xdut.x1p)"], data["v(xdut.x1n)"] = data["v(xdut.x1n)"], data["v(xdut.x1p)"]
+    with pytest.raises(mod_figures.BenchError, match="wrong sign"):
+        mod_figures.figures(data, BIAS_UA)
+
+
+def test_stuck_x1_or_stuck_q_fails():
+    data = bench_data([1, 1, 1, 0], 0.5)
+    data["v(xdut.x1n)"] = data["v(xdut.x1p)"]
+    with pytest.raises(mod_figures.BenchError, match="wrong sign"):
+        mod_figures.figures(data, BIAS_UA)
+    with pytest.raises(mod_figures.BenchError, match="never changes"):
+        mod_figures.figures(bench_data([1], 0.9), BIAS_UA)
+
+
+def design_include(path, line=f".csparam bias_design_ua = {BIAS_UA}"):
+    path.write_text(f"* bias reference\n{line}\n")
+    return path
 
 
 def test_main_prints_figures(tmp_path):
     path = write(tmp_path / "mod.dat", bench_data([1, 1, 1, 0], 0.5))
-    done = subprocess.run([sys.executable, mod_figures.__file__, str(path), "--bias-ohm", str(BIAS_OHM),
-                           "--bias-ua", str(BIAS_UA)], capture_output=True, text=True)
+    include = design_include(tmp_path / "bias.inc")
+    done = subprocess.run([sys.executable, mod_figures.__file__, str(path), "--bias-include", str(include)],
+                          capture_output=True, text=True)
     assert done.returncode == 0, done.stderr
     printed = dict(line.split(" = ") for line in done.stdout.splitlines())
     assert float(printed["density_error"]) < 1e-6
-    assert set(printed) >= {"density", "density_error", "wake_us", "active_mw"}
+    assert set(printed) >= {"density", "density_error", "wake_us", "active_mw", "input_estimate", "estimate_error"}
 
 
 @pytest.mark.parametrize("damage", ["missing", "garbled", "short", "no_column", "no_header"])
@@ -119,7 +174,7 @@ def test_bad_input_fails(tmp_path, damage):
     path = tmp_path / "mod.dat"
     data = bench_data([1, 0], 0.0)
     if damage == "no_column":
-        del data["v(xdut.xbias.nres)"]
+        del data["ibias"]
         table = np.column_stack([data[name] for name in COLUMNS if name in data])
         np.savetxt(path, table, header=" ".join(name for name in COLUMNS if name in data), comments="")
     elif damage != "missing":
@@ -132,8 +187,34 @@ def test_bad_input_fails(tmp_path, damage):
         elif damage == "no_header":
             lines = lines[1:]
         path.write_text("\n".join(lines))
-    done = subprocess.run([sys.executable, mod_figures.__file__, str(path), "--bias-ohm", "1e5", "--bias-ua", "5"],
+    done = subprocess.run([sys.executable, mod_figures.__file__, str(path), "--bias-include",
+                           str(design_include(tmp_path / "bias.inc"))], capture_output=True, text=True)
+    assert done.returncode != 0
+    assert "mod_figures:" in done.stderr
+    assert "density" not in done.stdout
+
+
+def test_design_current_is_read_from_the_include(tmp_path):
+    assert mod_figures.design_current(design_include(tmp_path / "bias.inc", ".csparam bias_design_ua = 2.42")) == 2.42
+
+
+def test_shipped_include_gives_the_design_current():
+    assert mod_figures.design_current(Path(__file__).resolve().parents[1] / "benches/bias.inc") == 2.42
+
+
+@pytest.mark.parametrize("line", ["", ".csparam bias_design_ua = 2.4x", ".param bias_design_ua = 2.42",
+                                  ".csparam bias_design_ua = 2.42\n.csparam bias_design_ua = 2.5",
+                                  ".csparam bias_design_ua = -1"])
+def test_bad_design_include_fails(tmp_path, line):
+    path = write(tmp_path / "mod.dat", bench_data([1, 1, 1, 0], 0.5))
+    include = design_include(tmp_path / "bias.inc", line)
+    done = subprocess.run([sys.executable, mod_figures.__file__, str(path), "--bias-include", str(include)],
                           capture_output=True, text=True)
     assert done.returncode != 0
     assert "mod_figures:" in done.stderr
     assert "density" not in done.stdout
+
+
+def test_missing_design_include_fails(tmp_path):
+    with pytest.raises(mod_figures.BenchError, match="no such file"):
+        mod_figures.design_current(tmp_path / "bias.inc")
