@@ -86,7 +86,11 @@ cw_dzb dzb 0 60f
 .control
 set num_threads=1
 save v(vdd) v(ck) v(q) v(qb) v(x2p) v(x2n)
-tran 10p 4.25u 0 100p
+
+* A 1 ns step limit costs a quarter of the CPU of 100 ps. Decision times moved by up to 1 % and kickback by
+* 2 % against 100 ps, about as much as between 100 ps and 300 ps, since regeneration from 1 mV amplifies
+* any numerical difference.
+tran 10p 4.25u 0 1n
 let half = 0.5*v(vdd)[0]
 let xdiff = v(x2p) - v(x2n)
 

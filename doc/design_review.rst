@@ -94,7 +94,7 @@ covers it. Rows whose cover is a part not built yet name that part, and the part
      - With vcm at 0.8 V the pfet_01v8_lvt pair left the tail about 0.1 V.
      - watch
      - vcm = 0.7 V, input pair in its own n-well.
-     - ``density`` at ss; OTA1 margins printed by ``pm1``
+     - ``density`` at ss; the slow, cold corner with fast passives in ``signoff/crossing.toml``
 
 Second review
 -------------
@@ -129,3 +129,119 @@ waits for the model. For S2 the circuit's own share is simulated in the ``dacdrv
        and the clock buffer passes the duty cycle on within 0.05 ns.
      - Operating conditions and ports of the datasheet; ``dac_edges`` and ``clk_duty`` rows of the ``dacdrv``
        testbench on the circuit's own share
+
+Review of the plans for the core and the model
+----------------------------------------------
+
+After the first circuit, the plans for the drawn core and for the model, decimator and datasheet were read against
+the specification, the plan and the sign-off command's documentation. T2 to T4 bear on the corners and the drawn
+core and are closed here. T1, T5 and T6 wait for the model and the decimator.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 30 8 20 15
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - A circuit fault in a drawn block reaches nothing
+     - Once ota1 and rnet1 have layout keys, every bench simulates the netlist extracted from their GDS, so a
+       patch to ``ota1.spice`` leaves the model's figures alone.
+     - serious
+     - The model-moving fault goes into a block that stays schematic, and is shown to fail ``sndr`` first.
+     - the model fault entry (not built yet)
+   * - T2
+     - The CI budget did not fit a 2-core machine
+     - A tt ``mod`` run cost 13 CPU-minutes on one machine. Twelve of them plus nine agreement runs come to
+       107 minutes on 2 cores before the model, the flow and the extraction.
+     - serious
+     - CI is counted in mod-units (one tt ``mod`` run of a180eb7 on the machine at hand). The run length, step
+       limit and tolerance of ``mod`` were cut without touching the circuit, and the change is judged on the
+       corrected input estimate. CI is timed once pinned to two CPUs.
+     - CPU seconds per bench and the pinned wall time in the README
+   * - T3
+     - Two crossings can't be kept as an ``at`` row
+     - ``at`` moves supply, temperature and parameters only. A new corner in ``hursd2.toml`` would rerun every
+       row without its own corners there, six modulator-length runs a corner.
+     - serious
+     - The hot crossings at 1.7 V are ``at`` rows on ss and ff (the ``hot_*`` rows). The cold crossings of
+       transistors against passives are the two corners of ``signoff/crossing.toml``, with the short benches'
+       rows only. ``make crossings`` runs every short bench and ``mod`` at all four, outside CI.
+     - ``hot_*`` rows, ``signoff/crossing.toml``, the record in ``doc/crossings.md``
+   * - T4
+     - A 256-clock count can't resolve offset or small gain errors
+     - One count is 0.0078 of full scale, 6.25 mV at the input, against about 2.6 mV of OTA1 sigma there. Eight
+       mismatch samples would read 0 or one count, and a speed-up judged on the count would pass a 1.5 % DAC
+       charge error.
+     - serious
+     - ``mod`` also prints ``input_estimate``, the count corrected by the first integrator's change across the
+       window with k1 fitted from the same record. The offset spread and every speed-up are judged on it. The
+       locked rows stay on the count.
+     - ``tests/test_mod_figures.py``; the mismatch record of ``make corners``
+   * - T5
+     - The model's technique check lands on exact comparator ties
+     - From reset at an input of 0 the discrete-time comparator input reaches exactly 0, so rounding flips a bit.
+     - serious
+     - Inputs off the quarter-step lattice from a non-zero state, and a tie band that both loops treat alike.
+     - ``make model`` (not built yet)
+   * - T6
+     - A short CIC stage may never be caught
+     - A stage one bit short differs only near full scale after millions of clocks.
+     - minor
+     - The logic fault is one the record reaches, and the bench runs 3,000 clocks at \|u\| of 0.5 or more first.
+     - the logic fault entry (not built yet)
+
+Review of the first circuit
+---------------------------
+
+A reading of the first circuit and its benches found these cases. Each fix came with the part it guards.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 30 8 20 15
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The stability benches trusted the operating point
+     - The OTA has a latched state with both outputs at a rail. An operating point found there gives a loop gain,
+       and a margin, of a circuit that does not convert.
+     - serious
+     - ``pm1`` and ``pm2`` print the output common-mode error and no margin when it exceeds 50 mV.
+     - ``cm_error_ota1``, ``cm_error_ota2``
+   * - C2
+     - The input draws current in power-down
+     - With en low, Rin and the DAC1 resistors lead from the input to the DAC nodes parked at vcm. A ``pd`` run at
+       ff with 0.3 of full scale drew 1.26 uA out of vinp, forty times the supply current.
+     - minor
+     - Stated in the datasheet as an input impedance in power-down and in operation, and held as a row.
+     - ``pd_input_current``
+   * - C3
+     - Two datasheet figures had no committed bench
+     - OTA1's input noise and the comparator's decision time came from block decks that were not kept.
+     - minor
+     - The ``noise1`` and ``comp`` benches, with rows at every corner.
+     - ``noise_input``, ``noise_ota1``, ``comp_decision``, ``comp_resolve``, ``comp_kickback``
+   * - C4
+     - The DAC charge pulse had no figure
+     - After a reference switch opens, the DAC node still drives the summing node until the vcm switch closes, so
+       the charge can be longer than the gate pulse that ``dac_edges`` measures.
+     - serious
+     - ``dacdrv`` integrates the DAC1 current of each pulse and prints its width against the clock low time.
+     - ``dac_charge``
+   * - C5
+     - The bias design values were written three times
+     - A new bias resistor updated in one place would leave the wake and start-up figures judged against the old
+       current.
+     - minor
+     - Both benches read the reference current as a device current, and the design current is in
+       ``benches/bias.inc`` alone.
+     - ``bias_startup``, ``wake``

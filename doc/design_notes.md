@@ -19,7 +19,9 @@ cleared the start-up latch. `bias_start` at ss (schematic) read 0.33 uA of bias 
 error of 68 %. The start-up now pulls bp down to vss through two long NMOS devices gated by the latch and en, which
 leaves the core loop intact, and the core mirror moved to pfet_01v8_lvt for headroom. The same first cut gave
 4.34 uA outputs, so R was set to 25.81 kohm for 5.0 uA. After the fix `bias_start` reads 0.015 % at tt, 0.0041 % at
-ss and 0.021 % at ff (schematic, `signoff sim signoff/hursd2.toml bias_start`).
+ss and 0.021 % at ff (schematic, `signoff sim signoff/hursd2.toml bias_start`). A later rerun of the committed
+circuit of a180eb7 with the same command read 0.0040 % at tt and 0.00053 % at ss, so those two figures did not come
+from the circuit as committed.
 
 ## OTA latch at wake
 
@@ -60,8 +62,15 @@ Faster edges on those nets (0.6 pF of switch gates) and drivers centred over the
 
 The DAC driver deck stopped with "timestep too small" at the first clock fall whenever the step limit was 20 ps,
 with either integration method, because one step lands a rounding step short of a corner of the clock PWL. The
-deck now limits the step to 50 ps, which keeps edge times within about 2 ps. A `meas ... when` result keeps about
-seven significant digits, 10 ps at 10 us, so widths are measured with trig and targ instead.
+deck then limited the step to 50 ps, which keeps edge times within about 2 ps. A `meas ... when` result keeps
+about seven significant digits, 10 ps at 10 us, so widths are measured with trig and targ instead.
+
+That deck took 249 to 269 s of CPU a corner. It now runs 8 periods from 0.8 us with a 1 ns step limit and the
+simulator's truncation-error control, and a 1 MHz sine on the comparator so that both pulse types occur in the
+shorter run. It takes about 60 s a corner, and `edge_skew_ns` and `duty_skew_ns` moved by less than 0.6 ps at tt,
+ss and ff (schematic, the old and new decks run side by side on one machine). A first cut of the new deck stored
+the pulse-phase tests in vectors with `let`, and every period then counted as both phases, so the tests stay inline
+in the `if` lines.
 
 ## DAC pulse longer than the switch gate pulse
 
@@ -73,3 +82,50 @@ switches (regular devices, w = 2 and 4), whose PMOS has almost no drive at 0.7 V
 nfet_01v8_lvt and pfet_01v8_lvt (w = 8), which cuts their resistance about fourfold. The break-before-make gap
 before dz closes (0.2 to 0.38 ns) remains. The charge pulse has no testbench figure yet, so it stays on the
 pending list.
+
+## Modulator run time
+
+A tt `mod` run of a180eb7 took 323 s of CPU on this machine (`signoff sim signoff/hursd2.toml mod --corner tt
+--at vin_fs=0.5`, timed as a whole process), which is the mod-unit that the CI budget counts in. The run now enters
+power-down 2 us after the first wake and wakes again 1.46 us later, where it spent 3 us in each, and the measured
+wake falls exactly 13 clock periods earlier, so the clock phase at the wake is unchanged. The deck sets reltol to 1e-3 and
+limits the step to 10 ns. Side by side with the old deck it took 0.34 of the old run's CPU time on the schematic.
+The corrected input estimate moved by at most 6.8e-5 of full scale at tt (-0.5, 0, +0.5), ss and ff, and the wake
+and active power by less than their resolution. A reltol of 2e-3 moved the estimate by 3.1e-4 and was not taken,
+gear integration was slower, and a 20 ns step limit or a looser vntol and abstol gained nothing.
+
+The plain count moved by one count (0.0078) in some of these runs, in either direction, while the estimate moved by
+under 1e-5. The count depends on the loop's state when the window opens, which is why speed-ups are judged on the
+estimate.
+
+Copies of the deck run with plain ngspice read a bias of 2.61 uA and 0.5715 mW, against 2.42 uA and 0.517 mW
+through `signoff sim`, because signoff selects the kit's compatibility mode ("hs a"). Experiments go through
+`signoff sim` only.
+
+## The drawn core
+
+The first layout test cell placed each row of devices from its diffusion, so one row's gate tracks landed on the next
+row's terminal tracks and LVS found every net shorted. Each row is now placed from the bottom of its own track
+band, and the next row starts above the top of that band.
+
+The kit notes say that Magic extracts a res_high_po of width 1 um with l as the drawn body plus 0.16 um. With
+the body drawn 0.16 um short, Magic reported l = 9.84 for a 10 um resistor, because the contact slots end at the
+body's edge and Magic measures between them. The bodies are now drawn at the netlist's l, and every extracted l
+equals the schematic's (`signoff extract signoff/core.toml rnet1` and `ota1`).
+
+The open-loop bench of the core first found the OTA's latched state through its 1 Gohm DC feedback (outputs at
+1.78 V, a gain of -115 dB). Nodesets at vcm start it in the right state.
+
+Magic extracts each finger as a device of its own (166 devices in ota1 against 48 in the schematic, 90 against 26
+in rnet1), with about 450 coupling capacitors. A tt `mod` run on the extracted core took 1.6 times the CPU of the
+schematic run beside it. The wiring also costs phase margin. About 500 fF on each of rnet1's summing and output
+nodes and 220 fF on ota1's outputs take OTA1's common-mode margin at ff from 71.3 deg (schematic without wire
+estimates) to 62.2 deg (extracted), and the differential margin from 81.4 to 73.0 deg (`pm1`, `signoff sim`).
+
+## Noise listing with nan entries
+
+At ff, 1.9 V, -40 C with high passives, ngspice printed nan for the channel noise (`.id`) of OTA1's foot switches
+xm8p and xm8n, which sit fully on at a few mV of drain voltage. Their device totals and the bench's total stayed
+finite and added up. The noise-share script first failed the run on the nan. It now fails on a non-finite device
+total or total only, and names a nan sub-entry in its log, since the device total then lacks that part. The
+switches are 25 ohm in the second stage's sources, so their channel noise is far below the input pair's.
