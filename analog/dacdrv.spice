@@ -43,7 +43,7 @@ cw_datastackp datastackp vss 0.5f $ wire estimate
 cw_gatestackp gatestackp vss 0.5f $ wire estimate
 cw_gatep gatep vss 2f $ wire estimate
 cw_twinstackp twinstackp vss 0.5f $ wire estimate
-cw_twinp twinp vss 3f $ wire estimate
+cw_twinp twinp vss 4.5f $ wire estimate, with the line to the vcm phase
 cw_prep prep vss 3f $ wire estimate
 cw_earlyp earlyp vss 1f $ wire estimate
 cw_latep latep vss 1.5f $ wire estimate
@@ -76,31 +76,46 @@ cw_datastackn datastackn vss 0.5f $ wire estimate
 cw_gatestackn gatestackn vss 0.5f $ wire estimate
 cw_gaten gaten vss 2f $ wire estimate
 cw_twinstackn twinstackn vss 0.5f $ wire estimate
-cw_twinn twinn vss 3f $ wire estimate
+cw_twinn twinn vss 4.5f $ wire estimate, with the line to the vcm phase
 cw_pren pren vss 3f $ wire estimate
 cw_earlyn earlyn vss 1f $ wire estimate
 cw_laten laten vss 1.5f $ wire estimate
 
 * vcm phase
-* dz falls straight from clk, well ahead of any reference switch, and rises only once dp and dn
-* are both low. dpb and dnb move with dp and dn, so sensing the NMOS gates is enough.
-xmsp1 offstack dp vdd vdd sky130_fd_pr__pfet_01v8 w=3.6 l=0.18 ad=1.044 as=1.044 pd=7.78 ps=7.78
-xmsp2 off dn offstack vdd sky130_fd_pr__pfet_01v8 w=3.6 l=0.18 ad=1.044 as=1.044 pd=7.78 ps=7.78
-xmsn1 off dp vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmsn2 off dn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmzp1 hold off vdd vdd sky130_fd_pr__pfet_01v8 w=7.2 l=0.18 ad=2.088 as=2.088 pd=14.98 ps=14.98
+* At the start of the pulse dz falls and dzb rises straight from clk, ahead of any reference switch.
+* At the end both return from the twin outputs, so the vcm switches close as the reference switches
+* open. A gap there would leave the DAC node floating at the reference, and the gate edge of the
+* reference switch would kick it further out.
+* An NMOS vcm switch turns on early in the dz rise for a node at vrefn but late for one at vrefp,
+* and the PMOS the other way round, so dzb gets its own gate rather than following dz.
+
+* dz gate
+xmzp1 hold twinp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmzp6 hold twinn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmzp2 holdstack clk vdd vdd sky130_fd_pr__pfet_01v8 w=7.2 l=0.18 ad=2.088 as=2.088 pd=14.98 ps=14.98
 xmzp3 hold enb holdstack vdd sky130_fd_pr__pfet_01v8 w=7.2 l=0.18 ad=2.088 as=2.088 pd=14.98 ps=14.98
-xmzn1 hold off holdmid vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmzn1 hold twinp holdtop vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmzn6 holdtop twinn holdmid vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmzn2 holdmid clk vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmzn3 holdmid enb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmzp4 dz hold vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.18 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+xmzp4 dz hold vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=0.18 nf=2 ad=2.61 as=5.22 pd=18.58 ps=37.16 $ fast rise, the return from vrefn lines up with the switch threshold
 xmzn4 dz hold vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmzp5 dzb dz vdd vdd sky130_fd_pr__pfet_01v8 w=4.8 l=0.18 ad=1.392 as=1.392 pd=10.18 ps=10.18
-xmzn5 dzb dz vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-cw_offstack offstack vss 0.5f $ wire estimate
-cw_off off vss 3f $ wire estimate, sense lines from both drivers
+
+* dzb gate
+xmbzp1 dzb twinp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmbzp2 dzb twinn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmbzp3 dzbstack clk vdd vdd sky130_fd_pr__pfet_01v8 w=9.6 l=0.18 ad=2.784 as=2.784 pd=19.78 ps=19.78
+xmbzp4 dzb enb dzbstack vdd sky130_fd_pr__pfet_01v8 w=9.6 l=0.18 ad=2.784 as=2.784 pd=19.78 ps=19.78
+xmbzn1 dzb twinp dzbtop vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ three high on the PMOS vcm switch gates, one stage ahead of dz
+xmbzn2 dzbtop twinn dzbmid vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmbzn3 dzbmid clk vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmbzn4 dzbmid enb vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
 cw_holdstack holdstack vss 0.5f $ wire estimate
 cw_hold hold vss 2f $ wire estimate
+cw_holdtop holdtop vss 0.5f $ wire estimate
 cw_holdmid holdmid vss 0.5f $ wire estimate
+cw_dzbstack dzbstack vss 0.5f $ wire estimate
+cw_dzbtop dzbtop vss 0.5f $ wire estimate
+cw_dzbmid dzbmid vss 0.5f $ wire estimate
 .ends dacdrv
