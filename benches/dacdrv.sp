@@ -82,6 +82,11 @@ xtrp1 tcm tdp 0 sky130_fd_pr__res_high_po w=1 l=245.15
 xtrp2 tcm tdp 0 sky130_fd_pr__res_high_po w=1 l=245.15
 xtsp tdp tgp trp vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=0.35 nf=24 ad=17.4 as=18.85 pd=126.96 ps=137.54
 
+* Gear integration, because trapezoidal ringing in the summing-node source currents of the extracted
+* rnet1 moved the DAC1 charge width at ff to -0.86 ns. With gear it reads 0.027 ns there, against
+* 0.038 ns for the schematic with trapezoidal integration.
+.options method=gear
+
 .control
 set num_threads=1
 
@@ -158,6 +163,8 @@ while k <= 8
   * DAC1 charge as a width: pulse charge over the settled current, on both sides
   * The window runs 40 ns past the pulse, so it holds the drain of the DAC node after the
   * reference switch opens. The vcm-phase current before the pulse is taken off as baseline.
+  * The first period is left out: the integrator resets release just before it, and the
+  * summing-node currents still ring, which moved its width by up to 0.2 ns.
   let before = tfall - 40n
   let open = tfall - 5n
   let settle = tfall + 60n
@@ -171,7 +178,8 @@ while k <= 8
     meas tran charge integ i(v$side) from=$&open to=$&close
     if abs(level - base) < 1u | abs(base) > 0.1u
       let charge_fails = charge_fails + 1
-    else
+    end
+    if k > 1 & abs(level - base) >= 1u & abs(base) <= 0.1u
       let error = (charge - base*(close - open))/(level - base) - lowin
       * a current into the summing node means the DAC node sat at vrefp
       if (level > base) = 1

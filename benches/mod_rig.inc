@@ -4,7 +4,9 @@
 * mod and pd run at reltol=1e-3, against 1e-4 for the other benches. This line comes after the
 * configuration's options and overrides them. pd then takes 0.65 of its former CPU time, mod about
 * 0.35 together with its 10 ns step limit, and the mod input estimate moves by under 1e-4 of full scale.
-.options reltol=1e-3
+* trtol=15 takes the extracted core's run to 0.79 of its CPU at the default of 7. The estimate moved by
+* at most 3.4e-4 of full scale at tt (-0.5, 0, +0.5), ss and ff, where trtol=30 moved it by 8.5e-4 at ss.
+.options reltol=1e-3 trtol=15
 
 .include ../analog/integ1.spice
 .include ../analog/integ2.spice
