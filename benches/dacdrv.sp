@@ -93,13 +93,15 @@ set num_threads=1
 * switching thresholds
 let thn = -1
 let thp = -1
-dc vtgn 0 2 2m
+* 10 mV steps, since at ff, -40 C every sweep point of the whole deck needs gmin stepping, and
+* 2 mV steps ran past 10 minutes there. The thresholds moved by 0.1 mV at tt.
+dc vtgn 0 2 10m
 let supply = v(vdd)[0]
 let ileg = -i(vtrn)
 meas dc ifulln find ileg at=$&supply
 meas dc thn when ileg=0.5*ifulln
 set thn = "$&thn"
-dc vtgp 0 2 2m
+dc vtgp 0 2 10m
 let ileg = i(vtrp)
 meas dc ifullp find ileg at=0
 meas dc thp when ileg=0.5*ifullp

@@ -34,6 +34,27 @@ within 0.15 ns, which is what the DAC gain budget leaves, and the clock buffer p
 | q | output | bitstream, 1 means +1. Stable from the comparator decision until the next rising clock edge, so it is sampled on the falling edge |
 | ready | output | high once the integrators are released, synchronous to clk |
 
+## Input impedance
+
+The input sees the first integrator's input resistors. In operation each summing node is a virtual ground at vcm,
+so the differential input impedance is 2 Rin, 160 kohm nominal, resistive, and it moves with the res_high_po corner
+(about 136 to 168 kohm from ff to ss, scaled from the power-down measurement below). In power-down the reset
+switches join each summing node to the first integrator's output, and the DAC nodes are parked at vcm, so the input
+reaches vcm through Rin in series with R_dac1 and the second integrator's input. The differential impedance is then
+224 kohm nominal. `pd` measures 235, 214 and 191 kohm at ss, tt and ff (0.24 V over the input current at 0.3 of full
+scale, schematic). A source behind a multiplexer must allow for this current while the converter sleeps.
+
+## Area
+
+| Block | Area (um2) | Source |
+|---|---|---|
+| ota1 | 43,739 | drawn, `signoff run signoff/core.toml` (LVS) |
+| rnet1 | 42,562 | drawn, same run |
+
+The other blocks are not drawn yet. The core's layout is below (ota1 left, rnet1 right).
+
+![Core layout](core_layout.png)
+
 ## Performance
 
 The rows of the specification, with the run that made each figure, are in the README. The block figures below
