@@ -87,10 +87,9 @@ cw_dzb dzb 0 60f
 set num_threads=1
 save v(vdd) v(ck) v(q) v(qb) v(x2p) v(x2n)
 
-* A 1 ns step limit costs a quarter of the CPU of 100 ps. Decision times moved by up to 1 % and kickback by
-* 2 % against 100 ps, about as much as between 100 ps and 300 ps, since regeneration from 1 mV amplifies
-* any numerical difference.
-tran 10p 4.25u 0 1n
+* The step limit stays at 100 ps. At 1 ns and at 300 ps the comparator took one 1 mV input the
+* wrong way at ff, 1.9 V, -40 C with high passives, which it resolves at 100 ps.
+tran 10p 4.25u 0 100p
 let half = 0.5*v(vdd)[0]
 let xdiff = v(x2p) - v(x2n)
 
