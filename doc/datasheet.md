@@ -38,11 +38,11 @@ within 0.15 ns, which is what the DAC gain budget leaves, and the clock buffer p
 
 The input sees the first integrator's input resistors. In operation each summing node is a virtual ground at vcm,
 so the differential input impedance is 2 Rin, 160 kohm nominal, resistive, and it moves with the res_high_po corner
-(about 136 to 168 kohm from ff to ss, scaled from the power-down measurement below). In power-down the reset
+(about 137 to 169 kohm from ff to ss, scaled by the ratio of the power-down measurement below to its nominal value). In power-down the reset
 switches join each summing node to the first integrator's output, and the DAC nodes are parked at vcm, so the input
 reaches vcm through Rin in series with R_dac1 and the second integrator's input. The differential impedance is then
-224 kohm nominal. `pd` measures 235, 214 and 191 kohm at ss, tt and ff (0.24 V over the input current at 0.3 of full
-scale, schematic). A source behind a multiplexer must allow for this current while the converter sleeps.
+224 kohm nominal. `pd` measures 236, 215 and 192 kohm at ss, tt and ff (0.24 V over the input current at 0.3 of full
+scale, in the CI run of d932247 with the extracted core). A source behind a multiplexer must allow for this current while the converter sleeps.
 
 ## Area
 
@@ -57,25 +57,32 @@ The other blocks are not drawn yet. The core's layout is below (ota1 left, rnet1
 
 ## Performance
 
-The rows of the specification, with the run that made each figure, are in the README. The block figures below
-come from the schematic, in the block testbenches named beside them (`signoff sim signoff/hursd2.toml BENCH
---corner C`) or in block decks run while designing.
+The rows of the specification, with the run that made each figure, are in the README. The block figures below come
+from the same CI run on a clean clone of d932247 (`signoff run signoff/hursd2.toml`), read from each bench's log.
+OTA1 and rnet1 are simulated from their extracted layout, the other blocks from their schematics.
 
-| Figure | ss | tt | ff | Source |
+| Figure | ss | tt | ff | Bench |
 |---|---|---|---|---|
-| OTA1 phase margin, differential / common mode (deg) | 84.6 / 76.4 | 83.6 / 73.4 | 80.0 / 69.9 | `pm1` |
-| OTA1 unity-gain frequency in its integrator (MHz) | 21.1 | 27.6 | 35.9 | `pm1` |
-| OTA1 supply current (uA) | 114 | 166 | 233 | `pm1` |
-| OTA2 phase margin, differential / common mode (deg) | 80.9 / 79.3 | 80.7 / 78.3 | 78.7 / 76.6 | `pm2` |
+| OTA1 phase margin, differential / common mode (deg) | 77.8 / 71.6 | 76.7 / 67.0 | 73.0 / 62.2 | `pm1` |
+| OTA1 unity-gain frequency in its integrator (MHz) | 19.1 | 25.0 | 32.2 | `pm1` |
+| OTA1 supply current (uA) | 113 | 166 | 235 | `pm1` |
+| OTA2 phase margin, differential / common mode (deg) | 81.0 / 79.3 | 80.8 / 78.3 | 78.7 / 76.6 | `pm2` |
 | OTA2 supply current (uA) | 69 | 100 | 140 | `pm2` |
-| OTA1 input noise, 20 Hz to 20 kHz average, flicker included (nV/rtHz) | 24.6 | 24.8 | 24.3 | block deck, .noise |
-| OTA1 input offset, sigma over 50 samples (mV) | | 0.86 | | `offset1` |
-| Bias output current (uA) | 3.5 | 5.1 | 7.0 | `bias_start` |
-| Comparator decision time, 1 mV input (ns) | 3.90 | 2.46 | 1.82 | block deck |
-| DAC pulse edge error (ns) | 0.020 | 0.006 | 0.023 | `dacdrv` |
-| Clock low-time change through the buffer (ns) | 0.005 | 0.006 | 0.006 | `dacdrv` |
+| Input noise, 20 Hz to 20 kHz, flicker included (uV rms) | 16.4 | 17.3 | 17.4 | `noise1` |
+| OTA1 noise at its input, averaged over the band (nV/rtHz) | 25.7 | 25.9 | 25.3 | `noise1` |
+| OTA1 input offset, sigma over 50 samples (mV) | | 0.81 | | `offset1` |
+| Bias output current (uA) | 3.53 | 5.07 | 7.02 | `pm1` |
+| Comparator decision time, 1 mV input (ns) | 3.93 | 2.47 | 1.82 | `comp` |
+| Comparator kickback on x2 (mV) | 0.49 | 0.93 | 1.19 | `comp` |
+| DAC pulse edge error (ns) | 0.024 | 0.012 | 0.020 | `dacdrv` |
+| DAC1 charge width against the clock low time (ns) | 0.169 | 0.069 | 0.027 | `dacdrv` |
+| Clock low-time change through the buffer (ns) | 0.006 | 0.002 | 0.005 | `dacdrv` |
+| Power-down supply current (uA) | 0.0013 | 0.0017 | 0.040 | `pd` |
+| Input current in power-down, 0.3 of full scale (uA) | 1.02 | 1.12 | 1.25 | `pd` |
 
-The OTA1 offset reaches the input three times over, because R_dac1 = Rin/2 stays on the summing node, so the
-input-referred offset of the modulator has a sigma of about 2.6 mV from OTA1 alone. The noise figures are
-estimates from .noise, since ngspice has no periodic noise analysis. The wake logic releases the integrators on
-the fifth rising clock edge after en, or on the sixth when en rises just before the clock falls.
+The OTA1 offset reaches the input three times over, because R_dac1 = Rin/2 stays on the summing node. Over 8 fixed
+mismatch samples of every device, the modulator's input-referred offset had a mean of 1.17 mV and a sigma of
+2.81 mV (`make corners`, extracted core, from the corrected input estimate). The noise figures are estimates from
+.noise, since ngspice has no periodic noise analysis, and the SNDR that the model will give rests on them. The
+wake logic releases the integrators on the fifth rising clock edge after en, or on the sixth when en rises just
+before the clock falls. The crossings of the operating ranges are recorded in doc/crossings.md.

@@ -80,8 +80,47 @@ charge pulse was longer than the gate pulse by 0.23 and 0.58 ns at tt and by 0.4
 from vrefn and from vrefp), about 0.9 % of DAC gain at ss against the 0.5 % budget. Most of it was the first vcm
 switches (regular devices, w = 2 and 4), whose PMOS has almost no drive at 0.7 V when cold. They are now
 nfet_01v8_lvt and pfet_01v8_lvt (w = 8), which cuts their resistance about fourfold. The break-before-make gap
-before dz closes (0.2 to 0.38 ns) remains. The charge pulse has no testbench figure yet, so it stays on the
-pending list.
+before dz closes (0.2 to 0.38 ns) remains. The charge pulse then got its testbench figure, described next.
+
+## DAC charge pulse and the vcm phase
+
+The `dac_charge` row holds the charge of each DAC1 pulse, divided by its settled current, within 0.25 ns of the
+clock low time. The first driver missed it at every corner, by 0.75 / 0.37 ns at tt, 0.85 / 0.50 ns at ss and
+0.68 / 0.30 ns at ff (returns from vrefp / vrefn, schematic, `signoff sim signoff/hursd2.toml dacdrv`). dz rose only
+after dp and dn had both fallen, three gates after the reference switches opened, so the DAC node floated at the
+reference for about 0.3 ns while R_dac1 carried full current. The gate edge of the opening switch also kicked the
+floating node past the reference (dacn reached 1.50 V at tt), which roughly doubled the current in that gap.
+
+dz and dzb now come from the twin outputs of both pulse paths, so the vcm switches close in step with the reference
+switch gates and absorb the kick. At the start of the pulse dz still falls straight from clk, 0.12 to 0.18 ns ahead
+of the reference switch thresholds, and that gap costs nothing because the node sits at vcm. dzb has a gate of its
+own, because an NMOS vcm switch turns on late for a node coming back from vrefp and the PMOS turns on late for one
+coming back from vrefn. The dz pull-up is 18 um wide so that the return from vrefn lines up with the switch
+threshold. Three attempts are recorded below (charge width less the clock low time in ns, vrefp / vrefn return,
+schematic).
+
+| Attempt | Change | tt | ss | ff |
+|---|---|---|---|---|
+| 1 | vcm hold as a NAND3 on the twins, dzb an inverter behind dz | 0.152 / -0.025 | 0.260 / 0.050 | 0.078 / 0.057 |
+| 2 | dzb from its own NAND3 | -0.092 / 0.132 | 0.121 / 0.199 | 0.105 / -0.107 |
+| 3 | dz pull-up from 12 to 18 um, twin wire estimates 4.5 fF | 0.022 / 0.012 | 0.091 / 0.098 | -0.024 / -0.023 |
+
+`pd` at ff read 0.040 uA after the change, against 0.031 uA before. The corrected input estimate shows the effect
+on the loop. Before, it put the DAC gain error at -0.54 % at tt and -0.69 % at ss. After, `make corners` reads the
+estimate within 1.8e-4 of full scale at tt and 6.5e-4 at ss for inputs of +-0.5.
+
+On the extracted rnet1 the bench first read -0.86 ns at ff. That was trapezoidal ringing in the currents of the
+sources that hold the summing nodes, which `meas integ` summed. With gear integration the extracted core reads
+0.027 ns at ff and 0.069 ns at tt. The first measured period, right after the integrator resets release, rang the
+same way and is left out of the charge figure.
+
+## Bench faults at the crossings
+
+At ff, 1.9 V, -40 C every point of the DAC driver bench's threshold sweeps needed gmin stepping, and with 2 mV steps
+the run passed 10 minutes. The sweeps now take 10 mV steps, which moved the thresholds by 0.1 mV at tt. The
+comparator bench was tried at a 1 ns and a 300 ps step limit to save run time. At ff, 1.9 V, -40 C with high
+passives both took one 1 mV input the wrong way, and the bench printed no figure, so it stays at 100 ps (about
+100 s of CPU a run).
 
 ## Modulator run time
 
@@ -93,6 +132,13 @@ limits the step to 10 ns. Side by side with the old deck it took 0.34 of the old
 The corrected input estimate moved by at most 6.8e-5 of full scale at tt (-0.5, 0, +0.5), ss and ff, and the wake
 and active power by less than their resolution. A reltol of 2e-3 moved the estimate by 3.1e-4 and was not taken,
 gear integration was slower, and a 20 ns step limit or a looser vntol and abstol gained nothing.
+
+On the extracted core the same deck took 1.6 times the CPU of the schematic, 0.58 of a mod-unit. The rig now also
+sets trtol=15, which took the extracted run to 0.79 of that. Against the run at the default trtol the corrected
+estimate moved by at most 3.4e-4 of full scale at tt (-0.5, 0, +0.5), ss and ff (+0.5), and wake_us by one clock
+period at tt and +0.5, which is its resolution. trtol=30 moved the estimate by 8.5e-4 at ss, and reltol=2e-3 with
+trtol=15 by the same, so neither was taken. Side by side on one machine, pinned to one CPU, the final tt run at
++0.5 took 181.5 s and a180eb7's 371.9 s, a ratio of 0.488.
 
 The plain count moved by one count (0.0078) in some of these runs, in either direction, while the estimate moved by
 under 1e-5. The count depends on the loop's state when the window opens, which is why speed-ups are judged on the
