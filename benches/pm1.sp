@@ -1,27 +1,10 @@
 * hursd2 OTA1 loop gain in its integrator, differential and common-mode loops
 .include ../analog/integ2.spice
+.include integ_rig.inc
 
-* supply, references and bias
-vdd vdd 0 {vdd}
-vrefp_src vrefp_src 0 {vrefp}
-vrefn_src vrefn_src 0 {vrefn}
-vcm_src vcm_src 0 {vcm}
-rrefp vrefp_src vrefp 10
-rrefn vrefn_src vrefn 10
-rcm vcm_src vcm 10
-ven en 0 {vdd}
+* bias
 xbias vdd 0 en ib1_src ib2 ibc bias
 vib ib1_src ib1 0
-
-* reset released, DAC parked in its vcm phase
-vrst rst 0 0
-vrstb rstb 0 {vdd}
-vdz dz 0 {vdd}
-vdzb dzb 0 0
-vdp dp 0 0
-vdpb dpb 0 {vdd}
-vdn dn 0 0
-vdnb dnb 0 {vdd}
 
 * inputs held at vcm
 vin_src in_src 0 {vcm}

@@ -1,27 +1,11 @@
 * hursd2 OTA2 loop gain in its integrator, differential and common-mode loops
 
-* supply, references and bias
-vdd vdd 0 {vdd}
-vrefp_src vrefp_src 0 {vrefp}
-vrefn_src vrefn_src 0 {vrefn}
-vcm_src vcm_src 0 {vcm}
-rrefp vrefp_src vrefp 10
-rrefn vrefn_src vrefn 10
-rcm vcm_src vcm 10
-ven en 0 {vdd}
+.include integ_rig.inc
+
+* bias
 xbias vdd 0 en ib1 ib2_src ibc bias
 vib ib2_src ib2 0
 xl1 ib1 ib1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ OTA1 bias input
-
-* reset released, DAC parked in its vcm phase
-vrst rst 0 0
-vrstb rstb 0 {vdd}
-vdz dz 0 {vdd}
-vdzb dzb 0 0
-vdp dp 0 0
-vdpb dpb 0 {vdd}
-vdn dn 0 0
-vdnb dnb 0 {vdd}
 
 * inputs held at vcm
 vin_src in_src 0 {vcm}
