@@ -1,6 +1,7 @@
 * hursd2 modulator: first wake, conversion, power-down, measured wake and density window
 .param vin_fs=0
 .include mod_rig.inc
+.include dc_drive.inc
 
 * first wake at 0.1 us, power-down at 2.1 us, measured wake at 3.5609 us
 * The measured wake is 13 clock periods earlier than the 6.1 us it once was, so it meets the clock at

@@ -1,5 +1,5 @@
-* Modulator rig shared by the mod and pd benches: supply, references, input, clock and the modulator.
-* The deck sets vin_fs and drives en_src.
+* Modulator rig shared by the mod, pd, agree and sine benches: supply, references and the modulator.
+* The deck drives inp_src, inn_src, clk_src and en_src.
 
 * mod and pd run at reltol=1e-3, against 1e-4 for the other benches. This line comes after the
 * configuration's options and overrides them. pd then takes 0.65 of its former CPU time, mod about
@@ -21,14 +21,11 @@ rrefp vrefp_src vrefp 10 $ reference buffer output
 rrefn vrefn_src vrefn 10
 rcm vcm_src vcm 10
 
-* input, +-0.8 V differential full scale
-vinp_src inp_src 0 {vcm + 0.4*vin_fs}
-vinn_src inn_src 0 {vcm - 0.4*vin_fs}
+* input source resistance
 rsinp inp_src vinp 50
 rsinn inn_src vinn 50
 
-* 5.12 MHz clock with 20 ps rms jitter on every edge
-.include ../tests/cases/clk_5m12_20ps.inc
+* clock source and pad
 rsclk clk_src clk 50
 cpclk clk 0 50f $ pad and wire
 
