@@ -16,7 +16,7 @@ export PATH   := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 corner_flags = $(if $(CORNER),--corner $(CORNER)) $(if $(VDD),--at vdd=$(VDD)) $(if $(T),--at temp=$(T))
 
-.PHONY: typ corners crossings core gds test unit signoff python clock clean
+.PHONY: typ corners crossings core gds decim test unit signoff python clock clean
 
 typ: gds
 	signoff sim $(CONFIG) mod --corner tt -j $(JOBS) --out build/typ
@@ -54,6 +54,18 @@ core: gds
 	signoff sim $(CONFIG) pm1 --corner tt,ss,ff -j $(JOBS) --out build/core-pm1
 	signoff sim $(CONFIG) mod --corner tt --at vin_fs=0.5 -j $(JOBS) --out build/core-mod
 	@cat build/core-pm1/spec/table.md build/core-mod/spec/table.md
+
+# Decimator: self-checking bench around the model, Icarus reset test, and the OpenROAD flow under flow/
+# Every bench runs even when one misses a row, and the target fails at the end if any did.
+DECIM_BENCHES := decim decim_reset decim_flow
+
+decim:
+	@status=0; \
+	for bench in $(DECIM_BENCHES); do \
+	  signoff sim $(CONFIG) $$bench --out build/decim-sim/$$bench || status=1; \
+	done; \
+	for bench in $(DECIM_BENCHES); do echo "## $$bench"; cat build/decim-sim/$$bench/spec/table.md; done; \
+	exit $$status
 
 test: unit signoff
 

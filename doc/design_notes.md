@@ -175,3 +175,26 @@ xm8p and xm8n, which sit fully on at a few mV of drain voltage. Their device tot
 finite and added up. The noise-share script first failed the run on the nan. It now fails on a non-finite device
 total or total only, and names a nan sub-entry in its log, since the device total then lacks that part. The
 switches are 25 ohm in the second stage's sources, so their channel noise is far below the input pair's.
+
+## Decimator benches
+
+The self-checking bench (verif/sinc3_tb.sv) keeps the bits the decimator has taken, one at each falling edge while
+ready is high, and compares every word with the sum of the last 382 of them under the sinc3 weights. Bits before
+ready count as zero, because the decimator starts from cleared integrators, so the first two words are compared
+too. dout, valid and first_valid are read on the rising edge, half a period after they change. valid must be high
+exactly when a multiple of 128 bits has been taken since ready, and first_valid from the 384th bit on.
+
+The full-scale windows come from the bench rather than the model, because a second-order loop at an input of ±1
+only approaches all ones. Those words must read exactly ±2^21. DC words up to 0.75 of full scale must also lie
+within 0.05 of the input, which catches a stuck or inverted stream from the model that the reference would simply
+follow. Verilator starts every register at a random value (fixed seed), so the bench applies reset as an edge.
+
+The planted logic fault clocks the decimator on the rising edge (case R4 of the design review). ready also changes
+just after that edge, so the faulty decimator takes the same bits half a period later and its words come one clock
+late. The bench then sees a missing strobe at each multiple of 128 bits, a strobe one bit late, and a word that no
+longer matches the reference.
+
+The reset test (verif/reset_tb.sv, in Icarus) holds rst_n low with ready and q unknown, first with the clock
+unknown and then toggling through x, and checks all 25 output bits at each step. A clean start with five words of
+a pseudo-random stream follows, checked at every edge. unknown_bits counts the output bits that were ever x or z. A
+start that gives fewer than four words or no first_valid prints no figure, so the row fails.
