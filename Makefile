@@ -16,7 +16,7 @@ export PATH   := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 corner_flags = $(if $(CORNER),--corner $(CORNER)) $(if $(VDD),--at vdd=$(VDD)) $(if $(T),--at temp=$(T))
 
-.PHONY: typ corners crossings core gds test unit signoff python clock clean
+.PHONY: typ corners crossings core gds flow test unit signoff python clock clean
 
 typ: gds
 	signoff sim $(CONFIG) mod --corner tt -j $(JOBS) --out build/typ
@@ -54,6 +54,10 @@ core: gds
 	signoff sim $(CONFIG) pm1 --corner tt,ss,ff -j $(JOBS) --out build/core-pm1
 	signoff sim $(CONFIG) mod --corner tt --at vin_fs=0.5 -j $(JOBS) --out build/core-mod
 	@cat build/core-pm1/spec/table.md build/core-mod/spec/table.md
+
+# Decimator through the stock OpenROAD flow into build/flow, with slack, violations and area
+flow:
+	python3 flow/run.py
 
 test: unit signoff
 
