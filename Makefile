@@ -16,7 +16,7 @@ export PATH   := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 corner_flags = $(if $(CORNER),--corner $(CORNER)) $(if $(VDD),--at vdd=$(VDD)) $(if $(T),--at temp=$(T))
 
-.PHONY: typ corners crossings core gds decim test unit signoff python clock clean
+.PHONY: typ corners crossings core gds decim flow test unit signoff python clock clean
 
 typ: gds
 	signoff sim $(CONFIG) mod --corner tt -j $(JOBS) --out build/typ
@@ -66,6 +66,10 @@ decim:
 	done; \
 	for bench in $(DECIM_BENCHES); do echo "## $$bench"; cat build/decim-sim/$$bench/spec/table.md; done; \
 	exit $$status
+
+# Decimator through the stock OpenROAD flow into build/flow, with slack, violations and area
+flow:
+	python3 flow/run.py
 
 test: unit signoff
 
