@@ -83,13 +83,29 @@ cw_dnb dnb 0 60f
 cw_dz dz 0 60f
 cw_dzb dzb 0 60f
 
+* time step control, not part of the circuit
+* While a decision is still a few microvolts, its error does not show in the truncation error, and
+* a step longer than the latch's regeneration time can flip its sign. vstep puts breakpoints every
+* 100 ps over the first 10 ns of every period, from just before the rising clock edge, which keeps
+* the step there under 50 ps, and the rest of the period runs at up to 1 ns.
+vstep step 0 pwl(0 0 0.1n 0 0.2n 0 0.3n 0 0.4n 0 0.5n 0 0.6n 0 0.7n 0 0.8n 0 0.9n 0
++ 1n 0 1.1n 0 1.2n 0 1.3n 0 1.4n 0 1.5n 0 1.6n 0 1.7n 0 1.8n 0 1.9n 0
++ 2n 0 2.1n 0 2.2n 0 2.3n 0 2.4n 0 2.5n 0 2.6n 0 2.7n 0 2.8n 0 2.9n 0
++ 3n 0 3.1n 0 3.2n 0 3.3n 0 3.4n 0 3.5n 0 3.6n 0 3.7n 0 3.8n 0 3.9n 0
++ 4n 0 4.1n 0 4.2n 0 4.3n 0 4.4n 0 4.5n 0 4.6n 0 4.7n 0 4.8n 0 4.9n 0
++ 5n 0 5.1n 0 5.2n 0 5.3n 0 5.4n 0 5.5n 0 5.6n 0 5.7n 0 5.8n 0 5.9n 0
++ 6n 0 6.1n 0 6.2n 0 6.3n 0 6.4n 0 6.5n 0 6.6n 0 6.7n 0 6.8n 0 6.9n 0
++ 7n 0 7.1n 0 7.2n 0 7.3n 0 7.4n 0 7.5n 0 7.6n 0 7.7n 0 7.8n 0 7.9n 0
++ 8n 0 8.1n 0 8.2n 0 8.3n 0 8.4n 0 8.5n 0 8.6n 0 8.7n 0 8.8n 0 8.9n 0
++ 9n 0 9.1n 0 9.2n 0 9.3n 0 9.4n 0 9.5n 0 9.6n 0 9.7n 0 9.8n 0 9.9n 0
++ 10n 0 195.3125n 0) r=0 td=19.7n
+rstep step 0 1k
+
 .control
 set num_threads=1
 save v(vdd) v(ck) v(q) v(qb) v(x2p) v(x2n)
 
-* The step limit stays at 100 ps. At 1 ns and at 300 ps the comparator took one 1 mV input the
-* wrong way at ff, 1.9 V, -40 C with high passives, which it resolves at 100 ps.
-tran 10p 4.25u 0 100p
+tran 10p 4.25u 0 1n
 let half = 0.5*v(vdd)[0]
 let xdiff = v(x2p) - v(x2n)
 
@@ -122,10 +138,11 @@ while i < 16
   else
     let positive = (i % 4 = 0) | (i % 4 = 3)
   end
+  * gt and lt here, since a > or < on a let line is taken as an output redirection
   if positive
-    let right = qlate > half
+    let right = qlate gt half
   else
-    let right = qlate > -0.5 & qlate < half
+    let right = qlate gt -0.5 and qlate lt half
   end
   if i % 4 = 0 & i > 0
     if resolved

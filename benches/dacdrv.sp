@@ -70,11 +70,13 @@ cw_dzb dzb 0 60f
 * A switch counts as switched where its leg carries half of its full current, which is where
 * the switch resistance equals the DAC resistor. DAC2 has half the switch and twice the
 * resistor, so it switches at the same gate voltage.
+* Each gate ramps through the switch and back before the measured periods, and the threshold
+* is the mean of the two crossings, so the lag of the leg's own capacitance cancels.
 vtrn trn 0 {vrefn}
 vtrp trp 0 {vrefp}
 vtcm tcm 0 {vcm}
-vtgn tgn 0 0
-vtgp tgp 0 {vdd}
+vtgn tgn 0 pwl(0 0 0.05u 0 0.35u {vdd} 0.45u {vdd} 0.75u 0)
+vtgp tgp 0 pwl(0 {vdd} 0.05u {vdd} 0.35u 0 0.45u 0 0.75u {vdd})
 xtrn1 tcm tdn 0 sky130_fd_pr__res_high_po w=1 l=245.15
 xtrn2 tcm tdn 0 sky130_fd_pr__res_high_po w=1 l=245.15
 xtsn tdn tgn trn 0 sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74
@@ -90,30 +92,44 @@ xtsp tdp tgp trp vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=0.35 nf=24 ad=17.4 as=1
 .control
 set num_threads=1
 
-* switching thresholds
-let thn = -1
-let thp = -1
-* 10 mV steps, since at ff, -40 C every sweep point of the whole deck needs gmin stepping, and
-* 2 mV steps ran past 10 minutes there. The thresholds moved by 0.1 mV at tt.
-dc vtgn 0 2 10m
-let supply = v(vdd)[0]
-let ileg = -i(vtrn)
-meas dc ifulln find ileg at=$&supply
-meas dc thn when ileg=0.5*ifulln
-set thn = "$&thn"
-dc vtgp 0 2 10m
-let ileg = i(vtrp)
-meas dc ifullp find ileg at=0
-meas dc thp when ileg=0.5*ifullp
-set thp = "$&thp"
-echo "switching thresholds: nmos $thn V, pmos $thp V"
-
 * eight clock periods from 0.8 us, by then the bias and the comparator have settled
 * Edges are timed by the truncation error control, and the step limit of 1 ns only bounds the
 * flat stretches. Note that a limit of 20 ps lands one rounding step short of a clock corner and
 * stops the run with timestep too small.
 save v(vdd) v(clk) v(ck) v(dp) v(dpb) v(dn) v(dnb) i(vsump) i(vsumn) i(vddbuf) i(vdddrv) i(vddcmp) i(vddwk)
+save v(tgn) v(tgp) i(vtrn) i(vtrp)
 tran 10p 2.45u 0 1n
+
+* switching thresholds, full current with the gate held on
+let ileg_n = -i(vtrn)
+let ileg_p = i(vtrp)
+let ifulln = 0
+let ifullp = 0
+let thn_up = -1
+let thn_down = -1
+let thp_down = -1
+let thp_up = -1
+meas tran ifulln avg ileg_n from=0.38u to=0.42u
+meas tran ifullp avg ileg_p from=0.38u to=0.42u
+let halfn = 0.5*ifulln
+let halfp = 0.5*ifullp
+meas tran thn_up find v(tgn) when ileg_n=$&halfn cross=1
+meas tran thn_down find v(tgn) when ileg_n=$&halfn cross=2
+meas tran thp_down find v(tgp) when ileg_p=$&halfp cross=1
+meas tran thp_up find v(tgp) when ileg_p=$&halfp cross=2
+let thn = -1
+let thp = -1
+if abs(ifulln) > 1u & thn_up > 0 & thn_down > 0
+  let thn = 0.5*(thn_up + thn_down)
+end
+if abs(ifullp) > 1u & thp_up > 0 & thp_down > 0
+  let thp = 0.5*(thp_up + thp_down)
+end
+set thn = "$&thn"
+set thp = "$&thp"
+echo "switching thresholds: nmos $thn V, pmos $thp V"
+
+* clock low time and pulse widths
 let half = 0.5*v(vdd)[0]
 let clock_fails = 0
 let pulse_fails = 0

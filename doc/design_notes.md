@@ -117,10 +117,98 @@ same way and is left out of the charge figure.
 ## Bench faults at the crossings
 
 At ff, 1.9 V, -40 C every point of the DAC driver bench's threshold sweeps needed gmin stepping, and with 2 mV steps
-the run passed 10 minutes. The sweeps now take 10 mV steps, which moved the thresholds by 0.1 mV at tt. The
+the run passed 10 minutes. The sweeps then took 10 mV steps, which moved the thresholds by 0.1 mV at tt. The
 comparator bench was tried at a 1 ns and a 300 ps step limit to save run time. At ff, 1.9 V, -40 C with high
-passives both took one 1 mV input the wrong way, and the bench printed no figure, so it stays at 100 ps (about
-100 s of CPU a run).
+passives both took one 1 mV input the wrong way, and the bench printed no figure, so it stayed at 100 ps (about
+100 s of CPU a run). Both benches have since changed, as described in the next section.
+
+## Comparator and DAC driver bench run time
+
+The comparator bench took about 100 s of CPU a run and the DAC driver bench 27 to 31 s, except 227 s at
+ff_cold_slowrc, where every point of its two threshold sweeps needed gmin stepping. The comparator bench now takes
+38 to 42 s and the DAC driver bench 18 to 20 s at every corner. The seven runs that CI makes of each went from 705 s
+to 285 s (comparator) and from 403 s to 133 s (DAC driver), about 2.1 mod-units less in all. The times are per run,
+from the run folders of `signoff sim signoff/hursd2.toml BENCH --corner tt` (then ss and ff) and `signoff sim
+signoff/crossing.toml BENCH --corner ss_cold_fastrc` (then ff_cold_slowrc), two runs at a time on a shared machine.
+A `--corner tt` command also runs the bench at 1.7 V and 85 C, so it holds two runs. Timed as a whole with
+`/usr/bin/time`, the tt command of the comparator bench took 198.9 s before and 82.7 s after, and that of the DAC
+driver bench 58.8 s and 39.0 s. Every figure here comes from these runs, with rnet1 from its extracted layout and
+the other blocks from their schematics.
+
+### Comparator bench
+
+While the latch regenerates, its differential signal starts at a few microvolts, far below anything the truncation
+error control weighs, so the step there follows the common-mode discharge and can grow past the regeneration time
+constant. A trapezoidal or backward Euler step longer than one or two time constants inverts a growing mode, and
+the decision can then flip. This fits the wrong decisions at 300 ps and 1 ns at ff_cold_slowrc. The 100 ps limit
+held, but it applied to the whole run, and most of each period is flat.
+
+| Attempt | Change | CPU at ff_cold_slowrc | Result at ff_cold_slowrc |
+|---|---|---|---|
+| 1 | gear integration, 1 ns limit | 31.8 s | five inputs from 100 uV down decided wrongly, `resolve_uv` 1000 |
+| 2 | 1 ns limit, breakpoints every 100 ps for 10 ns from each measured rising edge | 37.3 s | the last settling period decided -1 mV as positive, so q did not toggle in the first measured period and no figure was printed |
+| 3 | as 2, with the breakpoints in every period from the first | 41.3 s | every decision right, every figure met |
+
+The breakpoints come from vstep, a PWL source outside the circuit that repeats every clock period. After each
+breakpoint ngspice cuts the step to a tenth of the spacing, so the steps stay under 50 ps for the first 10 ns from
+0.3 ns before every rising clock edge, and the rest of the period runs at up to 1 ns. The slowest decision, 1 uV
+at ss, brings q to half supply 6.4 ns after the clock edge, well inside the window. The spacing was checked at
+ff_cold_slowrc and at ff (`decision_ns` / `kickback_mv`).
+
+| Spacing | CPU, ff_cold_slowrc | ff_cold_slowrc | ff | ff, 1.7 V, 85 C |
+|---|---|---|---|---|
+| none, 100 ps limit | 100.3 s | 2.323 / 0.793 | 1.815 / 1.191 | 2.137 / 1.089 |
+| 200 ps | 35.2 s | 2.339 / 0.857 | | |
+| 100 ps | 41.3 s | 2.346 / 0.893 | 1.843 / 1.346 | 2.162 / 1.209 |
+| 50 ps | 57.5 s | 2.350 / 0.894 | 1.846 / 1.355 | 2.164 / 1.210 |
+
+We took 100 ps. Against 50 ps the decision time agrees within 5 ps, and the kickback within 1 uV except at ff,
+where it reads 9 uV (0.7 %) lower. The kickback figure rose by up to 0.16 mV against the old deck, because the kick
+at the rising edge peaks within about 2 ns and the old 100 ps steps did not resolve its top. The decision time
+rose by 13 to 27 ps. The figures at every corner, old deck / new deck:
+
+| Corner | CPU s | `decision_ns` | `kickback_mv` | `resolve_uv` |
+|---|---|---|---|---|
+| tt | 97.5 / 40.9 | 2.467 / 2.488 | 0.929 / 1.021 | 1 / 1 |
+| tt, 1.7 V, 85 C | 99.3 / 39.7 | 2.567 / 2.589 | 0.939 / 1.019 | 1 / 1 |
+| ss | 99.7 / 40.5 | 3.928 / 3.942 | 0.492 / 0.509 | 1 / 1 |
+| ss, 1.7 V, 85 C | 98.8 / 38.3 | 3.071 / 3.091 | 0.784 / 0.824 | 1 / 1 |
+| ff | 103.7 / 42.2 | 1.815 / 1.843 | 1.191 / 1.346 | 1 / 1 |
+| ff, 1.7 V, 85 C | 103.1 / 41.9 | 2.137 / 2.162 | 1.089 / 1.209 | 1 / 1 |
+| ss_cold_fastrc | 102.2 / 40.0 | 3.734 / 3.747 | 0.621 / 0.638 | 1 / 1 |
+| ff_cold_slowrc | 100.3 / 41.6 | 2.323 / 2.346 | 0.793 / 0.893 | 1 / 1 |
+
+The search's own test of each decision could never fail. It was written as `let right = qlate > half`, and on a
+`let` line ngspice takes `>` and `<` as redirections, so `right` got the value of q and was never zero (each run
+folder held empty files named `half` and `-0.5`). The tests now use `gt` and `lt`. In a copy of the deck with the
+10 uV inputs given the opposite signs, the old test still printed `resolve_uv = 1` at ss_cold_fastrc and the new
+one prints 100. Every decision in the runs of both tables above, old and new, went the way of its input, read
+from the q values in their logs, so the old figures of 1 uV stand.
+
+### DAC driver bench
+
+The thresholds came from two DC sweeps of the whole deck, 201 points each. Each replica gate now ramps from off to
+fully on in 0.3 us, holds for 0.1 us and ramps back, all before the measured periods start at 0.8 us, in the same
+transient. The threshold is the mean of the gate voltages at half current on the way up and on the way down, which
+cancels the lag of the leg's own capacitance. A first cut ramped over 0.2 to 2.2 us, at about a third of the rate.
+At ff_cold_slowrc it took 20.0 s, its thresholds were within 0.1 mV of the sweeps' (the two crossings differed by
+3.6 mV for the nmos switch), and `duty_skew_ns` moved by 0.5 ps, since the ramp corners fell inside the measured
+periods. The ramps were then moved ahead of them. Old deck / new deck:
+
+| Corner | CPU s | nmos threshold, V | pmos threshold, V | `edge_skew_ns` | `duty_skew_ns` | `charge_skew_ns` |
+|---|---|---|---|---|---|---|
+| tt | 30.0 / 18.5 | 0.8865 / 0.8868 | 0.7508 / 0.7505 | 0.0122 / 0.0121 | 0.0021 / 0.0024 | 0.0693 / 0.0692 |
+| tt, 1.7 V, 85 C | 26.7 / 18.4 | 0.8276 / 0.8278 | 0.8837 / 0.8832 | 0.0395 / 0.0396 | 0.0037 / 0.0030 | 0.1233 / 0.1234 |
+| ss | 31.0 / 20.0 | 0.9938 / 0.9942 | 0.5224 / 0.5220 | 0.0236 / 0.0232 | 0.0058 / 0.0066 | 0.1694 / 0.1677 |
+| ss, 1.7 V, 85 C | 26.8 / 18.3 | 0.8715 / 0.8718 | 0.7848 / 0.7842 | 0.0243 / 0.0237 | 0.0077 / 0.0076 | 0.1645 / 0.1653 |
+| ff | 29.8 / 18.2 | 0.7790 / 0.7791 | 0.9498 / 0.9495 | 0.0204 / 0.0205 | 0.0049 / 0.0048 | 0.0269 / 0.0270 |
+| ff, 1.7 V, 85 C | 27.7 / 17.7 | 0.7789 / 0.7790 | 0.9815 / 0.9812 | 0.0550 / 0.0554 | 0.0014 / 0.0010 | 0.0954 / 0.0953 |
+| ss_cold_fastrc | 30.8 / 20.1 | 1.0037 / 1.0040 | 0.5089 / 0.5087 | 0.0224 / 0.0220 | 0.0053 / 0.0056 | 0.1579 / 0.1580 |
+| ff_cold_slowrc | 227.1 / 20.0 | 0.9021 / 0.9024 | 0.7069 / 0.7064 | 0.0133 / 0.0135 | 0.0093 / 0.0096 | 0.0140 / 0.0140 |
+
+The thresholds moved by at most 0.5 mV and the three figures by at most 1.6 ps. The clock low-time figure does not
+depend on the thresholds at all and moved by up to 0.8 ps, which is the spread that a different step history
+gives to these edge times.
 
 ## Modulator run time
 
