@@ -16,7 +16,7 @@ export PATH   := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 corner_flags = $(if $(CORNER),--corner $(CORNER)) $(if $(VDD),--at vdd=$(VDD)) $(if $(T),--at temp=$(T))
 
-.PHONY: typ corners crossings core gds decim flow test unit signoff python clock clean
+.PHONY: typ corners crossings core gds decim flow test unit signoff datasheet python clock clean
 
 typ: gds
 	signoff sim $(CONFIG) mod --corner tt -j $(JOBS) --out build/typ
@@ -76,8 +76,16 @@ test: unit signoff
 unit: $(PYTHON_READY)
 	python3 -m pytest -q tests
 
+# The run record names the commit, date and command that every figure in the datasheet comes from.
 signoff: gds
+	@set -e; mkdir -p build/signoff; commit=$$(git describe --always --dirty); \
+	printf 'commit %s\ndate %s\ncommand %s\n' "$$commit" "$$(date -u '+%Y-%m-%d %H:%M UTC')" \
+	  "for config in $(CONFIGS); do signoff run \$$config -j $(JOBS); done" > build/signoff/run.txt
 	@set -e; for config in $(CONFIGS); do signoff run $$config -j $(JOBS); done
+
+# doc/datasheet.md and its plots, from the last make signoff
+datasheet: $(PYTHON_READY)
+	python3 scripts/datasheet.py
 
 python: $(PYTHON_READY)
 

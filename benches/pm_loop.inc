@@ -54,6 +54,7 @@ let tv = {$vplot}.tv
 let tdm = (tv*ti - 1)/(tv + ti + 2)
 let dm_db = db(tdm)
 let dm_ph = 180/pi*cph(tdm)
+wrdata pm_loop.dat dm_db dm_ph
 let dm_fu = -1
 meas ac dm_fu when dm_db=0 fall=last
 if dm_fu > 0

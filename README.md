@@ -112,8 +112,8 @@ Each run has one thread and a CPU of its own, so they stand for CPU seconds.
 The checks need ngspice 45, Magic and Netgen, the SKY130 PDK under $PDK_ROOT, and `signoff`, the project's
 sign-off command, which runs every bench at every corner and holds each figure to the specification. Only a run
 whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list
-(signoff/pending), which CI prints. make builds its own Python environment in build/venv (NumPy, pytest and the
-klayout module, from requirements.txt), and installs python3-venv with apt where the system lacks it.
+(signoff/pending), which CI prints. make builds its own Python environment in build/venv (NumPy, pytest, Matplotlib
+and the klayout module, from requirements.txt), and installs python3-venv with apt where the system lacks it.
 
 | Command | What it does |
 |---|---|
@@ -122,6 +122,7 @@ klayout module, from requirements.txt), and installs python3-venv with apt where
 | `make corners` | the modulator at ss and ff (or `CORNER=`, `VDD=`, `T=`), the OTA1 offset over 50 samples, and the modulator at vin_fs = 0 over 8 mismatch samples with the spread of its corrected input estimate |
 | `make crossings` | each block's short bench, and the modulator at ±0.5 of full scale, at the four crossings of the ranges (recorded in doc/crossings.md) |
 | `make gds` | the core's layout script, build/gds/ota1.gds and rnet1.gds |
+| `make datasheet` | doc/datasheet.md and its plots, from the tables and run folders of the last `make signoff` and the run record it writes (build/signoff/run.txt) |
 | `make core` | the layout, `signoff run signoff/core.toml` (DRC, LVS, extraction and the core's rows), then `pm1` at three corners and `mod` at tt on the extracted core |
 
 CI (.ci/run) installs what it uses and runs `make test`.
@@ -133,7 +134,7 @@ CI (.ci/run) installs what it uses and runs `make test`.
 | analog/ | one subcircuit a file: bias, ota1, ota2, rnet1, rnet2, comp, dacdrv, clkbuf, wake, and the levels integ1, integ2, mod2 |
 | layout/ | the klayout.db script of the drawn core (ota1 and rnet1) and the script of its picture |
 | benches/ | ngspice testbenches, the bias design current (bias.inc) and the crossings configuration |
-| scripts/ | the clock generator, the modulator figures with the corrected input estimate, the noise share and the mismatch spread |
+| scripts/ | the clock generator, the modulator figures with the corrected input estimate, the noise share, the mismatch spread and the datasheet |
 | tests/ | tests of the measurement code, test inputs in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | hursd2.toml (every locked row), core.toml (the drawn core), crossing.toml (the cold crossings), the blocks and benches they share, the copied locked limits and the pending list |
-| doc/ | datasheet, design review, design notes, the crossings record and the core's layout picture |
+| doc/ | datasheet and its template, design review, design notes, the crossings record, the core's layout picture and the datasheet's plots |
