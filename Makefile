@@ -67,17 +67,52 @@ decim:
 	for bench in $(DECIM_BENCHES); do echo "## $$bench"; cat build/decim-sim/$$bench/spec/table.md; done; \
 	exit $$status
 
+# Real-number model: the technique check first, then the model bench at one corner and its plots
+# Verilator's C++ is built at -O2 in its own folder, without -march=native.
+VERILATOR := verilator --binary --timing -Wno-fatal -Wno-lint -Wno-style -MAKEFLAGS "OPT_FAST=-O2"
+MODEL_CORNER = $(if $(CORNER),$(CORNER),tt)
+
+build/model/bench/mod2_bench: model/mod2_model.sv model/mod2_bench.sv
+	$(VERILATOR) --top mod2_bench -Mdir build/model/bench -o mod2_bench model/mod2_model.sv model/mod2_bench.sv > build/model-bench.log 2>&1 || { tail -20 build/model-bench.log; exit 1; }
+
+build/model/technique/technique: model/mod2_model.sv model/technique_tb.sv
+	@mkdir -p build/model
+	$(VERILATOR) --top technique_tb -Mdir build/model/technique -o technique model/mod2_model.sv model/technique_tb.sv > build/model-technique.log 2>&1 || { tail -20 build/model-technique.log; exit 1; }
+
+model-bench: build/model/bench/mod2_bench
+
+technique: build/model/technique/technique
+	build/model/technique/technique +model_params=model/ideal.params | tee build/model/technique.log | grep -v '^-'
+	@grep -q '^technique_failures = 0$$' build/model/technique.log
+
+model: technique model-bench gds
+	signoff sim $(CONFIG) model --corner $(MODEL_CORNER) -j $(JOBS) --out build/model-run
+	python3 scripts/model_plots.py build/model-run/spec/model/$(MODEL_CORNER) build/model
+	@cat build/model-run/spec/table.md
+
+# The transistor modulator with a -6 dBFS sine over 8192 clocks at tt, beside the model's record of the same
+# length with its noise off. The transistor run takes over an hour of CPU.
+sine: model-bench gds build/sine/clk_8300.inc
+	/usr/bin/time -f '%U s user, %S s system' -o build/sine/cpu.txt \
+	  signoff sim benches/sine.toml sine --corner tt --out build/sine/run
+	signoff sim $(CONFIG) model --corner tt --out build/sine/model
+	python3 scripts/sine_compare.py build/sine/run/spec/sine/tt build/sine/model/spec/model/tt build/sine/cpu.txt
+
+build/sine/clk_8300.inc: scripts/clockgen.py
+	@mkdir -p build/sine
+	python3 scripts/clockgen.py --periods 8300 > $@
+
 # Decimator through the stock OpenROAD flow into build/flow, with slack, violations and area
 flow:
 	python3 flow/run.py
 
-test: unit signoff
+test: unit technique signoff
 
 unit: $(PYTHON_READY)
 	python3 -m pytest -q tests
 
 # The run record names the commit, date and command that every figure in the datasheet comes from.
-signoff: gds
+signoff: gds model-bench
 	@set -e; mkdir -p build/signoff; commit=$$(git describe --always --dirty); \
 	printf 'commit %s\ndate %s\ncommand %s\n' "$$commit" "$$(date -u '+%Y-%m-%d %H:%M UTC')" \
 	  "for config in $(CONFIGS); do signoff run \$$config -j $(JOBS); done" > build/signoff/run.txt

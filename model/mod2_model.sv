@@ -23,9 +23,9 @@ module mod2_model (
   localparam int  ERROR_POINTS   = 49;           // OTA error tables over x = -1.2 V to 1.2 V
   localparam real ERROR_X0       = -1.2;
   localparam real ERROR_DX       = 0.05;
-  localparam int  ERROR_CURRENTS = 5;            // at -30, -15, 0, 15 and 30 uA out of each side
-  localparam real ERROR_I0       = -30e-6;
-  localparam real ERROR_DI       = 15e-6;
+  localparam int  ERROR_CURRENTS = 5;            // at -20, -10, 0, 10 and 20 uA out of each side
+  localparam real ERROR_I0       = -20e-6;
+  localparam real ERROR_DI       = 10e-6;
 
   // parameters
   real scalar [string];

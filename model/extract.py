@@ -1,0 +1,308 @@
+#!/usr/bin/env python3
+"""Model parameters from block simulations at the run's corner, written as a model parameter file."""
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+PERIOD = 195.3125e-9
+ERROR_X = np.arange(-1.2, 1.2001, 0.05)        # must match the model's error table
+ERROR_CURRENTS = np.array([-20e-6, -10e-6, 0.0, 10e-6, 20e-6])
+RAMP_START = 25e-6                               # the drive's first rising ramp
+RAMP = 50e-6                                     # each ramp's length
+SETTLE = 2e-6                                    # left out after each turn of the drive
+BEYOND_SLOPE = 1.0                               # V/V of input error past the output's reach
+
+
+class ExtractError(Exception):
+    pass
+
+
+# simulation
+
+def compose(deck, header, netlist):
+    """The deck with the corner's header, its cells and the levels above them, in one file."""
+    text = (ROOT / "model" / deck).read_text().replace(".include ../", f".include {ROOT}/")
+    lines = [f"* {deck} at {os.environ.get('SIGNOFF_CORNER', 'unknown corner')}",
+             f".include {header}", f".include {netlist}",
+             f".include {ROOT / 'analog' / 'integ1.spice'}", f".include {ROOT / 'analog' / 'integ2.spice'}"]
+    # The control language can't read a netlist parameter, so the supply comes in as a variable.
+    text = text.replace(".control\n", f".control\nset supply = {os.environ.get('SIGNOFF_VDD', '')}\n", 1)
+    return "\n".join(lines) + "\n" + text + "\n.end\n"
+
+
+def simulate(deck, folder, header, netlist):
+    """Run one deck in folder; return its log, or raise when ngspice reports an error."""
+    path = Path(folder) / deck
+    path.write_text(compose(deck, header, netlist))
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (Path(folder) / (deck + ".log")).write_text(log)
+    bad = [line for line in log.split("\n")
+           if re.search(r"^\s*(Error|ERROR|Fatal)\b|error:|Timestep too small|simulation\(s\) aborted|no such vector", line)]
+    if done.returncode != 0 or bad:
+        raise ExtractError(f"{deck}: ngspice failed ({done.returncode}): {'; '.join(bad[:3])}")
+    return log
+
+
+def read_table(path, columns):
+    """Rows of a wrdata file with a header line, as an array of the given column count."""
+    path = Path(path)
+    if not path.is_file():
+        raise ExtractError(f"{path}: missing")
+    lines = path.read_text().strip().split("\n")
+    try:
+        rows = np.array([[float(word) for word in line.split()] for line in lines[1:]])
+    except ValueError as error:
+        raise ExtractError(f"{path}: unreadable number ({error})") from None
+    if rows.ndim != 2 or rows.shape[1] != columns or not np.all(np.isfinite(rows)):
+        raise ExtractError(f"{path}: expected {columns} finite columns")
+    return rows
+
+
+def echoed(log, name):
+    found = re.findall(rf"^{name} = (\S+)", log, re.M)
+    if len(found) != 1:
+        raise ExtractError(f"{name}: printed {len(found)} times")
+    value = float(found[0])
+    if not math.isfinite(value) or value <= 0:
+        raise ExtractError(f"{name} = {value}")
+    return value
+
+
+# fits
+
+def resistor_law(across, current):
+    """R0, vc1, vc2 of R(V) = R0 (1 + vc1 V + vc2 V^2) from currents at voltages V across it."""
+    keep = np.abs(across) > 0.02
+    resistance = across[keep] / current[keep]
+    if np.any(resistance <= 0):
+        raise ExtractError("a resistor conducts against its voltage")
+    c2, c1, c0 = np.polyfit(across[keep], resistance, 2)
+    return c0, c1 / c0, c2 / c0
+
+
+def leg_law(node, current, reference, vcm):
+    """Resistance of a DAC leg at the voltage across it with the summing node at vcm, and its slope."""
+    across = reference - node
+    resistance = across / current
+    if np.any(resistance <= 0):
+        raise ExtractError("a DAC leg conducts against its voltage")
+    slope, at_vcm = np.polyfit(across - (reference - vcm), resistance, 1)
+    return at_vcm, slope
+
+
+def ramp_inverse(x, e):
+    """Input error against output along one ramp, kept where the output still rises."""
+    order = np.argsort(x, kind="stable")
+    x, e = x[order], e[order]
+    keep = np.concatenate(([True], np.diff(x) > 1e-6))
+    return x[keep], e[keep]
+
+
+def error_table(time, output, error, currents):
+    """Input error at each point of ERROR_X for each output current, from an OTA's driven ramps.
+
+    Each current has a rising ramp of the output over RAMP seconds from its start and a falling one
+    after it. The mean of the two cancels the slew term, which has opposite signs on them. Past the
+    output's reach the error grows at BEYOND_SLOPE, which clips the output there.
+    """
+    rows = []
+    for index in range(len(currents)):
+        start = RAMP_START + 2 * RAMP * index
+        ramps = []
+        for first, last in ((start + SETTLE, start + RAMP), (start + RAMP + SETTLE, start + 2 * RAMP)):
+            inside = (time >= first) & (time <= last)
+            if np.count_nonzero(inside) < 20:
+                raise ExtractError(f"only {np.count_nonzero(inside)} points on a ramp at {first * 1e6:.0f} us")
+            ramps.append(ramp_inverse(output[inside], error[inside]))
+        low = max(ramp[0][0] for ramp in ramps)
+        high = min(ramp[0][-1] for ramp in ramps)
+        if high - low < 0.5:
+            raise ExtractError(f"an OTA's output spans only {high - low:.2f} V at {currents[index] * 1e6:.0f} uA")
+        grid = np.clip(ERROR_X, low, high)
+        row = np.mean([np.interp(grid, x, e) for x, e in ramps], axis=0)
+        row = row + BEYOND_SLOPE * (ERROR_X - grid)
+        rows.append(row)
+    return rows
+
+
+def gain_and_ugf(frequency, output, summing):
+    """DC gain (at the lowest frequency) and unity-gain frequency of output over summing."""
+    gain = np.abs(output / summing)
+    below = np.nonzero(gain < 1)[0]
+    if len(below) == 0 or below[0] == 0:
+        raise ExtractError("an OTA gain never crosses unity in the sweep")
+    k = below[0]
+    ugf = 10 ** np.interp(0, [np.log10(gain[k]), np.log10(gain[k - 1])], [np.log10(frequency[k]), np.log10(frequency[k - 1])])
+    return gain[0], ugf
+
+
+def capacitance(frequency, current, at=100e3):
+    k = int(np.argmin(np.abs(frequency - at)))
+    return abs(current[k]) / (2 * math.pi * frequency[k])
+
+
+def comparator(table, first_edge=0.4e-6, period=50e-9, decisions=9):
+    """Offset added to x2 before the sign, from decisions on a rising staircase, and the delay from the
+    buffered clock's rising edge to q at half supply where q flips (columns time, q, ck, x2)."""
+    time, q, x2 = table[:, 0], table[:, 1], table[:, 3]
+    supply = max(q.max(), 1e-3)
+    samples = first_edge + period * np.arange(decisions) + 20e-9
+    bits = np.interp(samples, time, q) > supply / 2
+    inputs = np.interp(samples, time, x2)
+    flips = np.nonzero(np.diff(bits.astype(int)))[0]
+    if len(flips) != 1 or bits[0] or not bits[-1]:
+        raise ExtractError(f"comparator decisions {bits.astype(int).tolist()} do not flip once from 0 to 1 on the staircase")
+    threshold = (inputs[flips[0]] + inputs[flips[0] + 1]) / 2
+    edge = first_edge + period * (flips[0] + 1)
+    clock = clock_edges(time, table[:, 2], rising=True)
+    output = clock_edges(time, q, rising=True)
+    clock, output = clock[clock > edge - 5e-9], output[output > edge - 5e-9]
+    if len(clock) == 0 or len(output) == 0 or output[0] < clock[0] or output[0] > clock[0] + period / 2:
+        raise ExtractError("q does not rise within half a period of the clock edge where it flips")
+    return -threshold, (output[0] - clock[0]) * 1e9
+
+
+def pulse_timing(table, falls, rises):
+    """Delay of a DAC1 pulse's equivalent edges after the clock's falling edge, and its width less the
+    clock low time, for each pulse and side (columns time, clk, i(vsump), i(vsumn)).
+
+    The equivalent pulse has the settled current, the same charge and the same first moment in time.
+    """
+    time = table[:, 0]
+    results = []
+    for fall, rise in zip(falls, rises):
+        for column in (2, 3):
+            current = table[:, column]
+            base = np.mean(current[(time > fall - 40e-9) & (time < fall - 5e-9)])
+            level = np.mean(current[(time > fall + 60e-9) & (time < rise - 5e-9)]) - base
+            if abs(level) < 1e-6:
+                raise ExtractError(f"no DAC1 pulse after the falling edge at {fall * 1e9:.1f} ns")
+            window = (time >= fall - 5e-9) & (time <= rise + 40e-9)
+            t, i = time[window], (current[window] - base) / level
+            charge = np.trapezoid(i, t)
+            centre = np.trapezoid(i * t, t) / charge
+            start = centre - charge / 2
+            results.append((start - fall, charge - (rise - fall)))
+    return results
+
+
+def clock_edges(time, clock, rising):
+    half = (clock.max() + clock.min()) / 2
+    above = clock > half
+    index = np.nonzero((above[1:] & ~above[:-1]) if rising else (~above[1:] & above[:-1]))[0]
+    return time[index] + (half - clock[index]) / (clock[index + 1] - clock[index]) * (time[index + 1] - time[index])
+
+
+DECKS = ["blocks_ota1.sp", "blocks_ota2.sp", "blocks_rnet.sp", "blocks_noise.sp", "blocks_comp.sp", "blocks_dac.sp"]
+
+
+def parameters(folder, vcm, vrefp, vrefn):
+    """Every model parameter from the decks' results in folder, as an ordered dict of values or lists."""
+    folder = Path(folder)
+    found = {}
+
+    # loop networks
+    for stage in (1, 2):
+        rin = read_table(folder / f"rin{stage}.dat", 3)
+        found[f"rin{stage}_ohm"], found[f"rin{stage}_vc1"], found[f"rin{stage}_vc2"] = resistor_law(rin[:, 1] - vcm, rin[:, 2])
+    caps = read_table(folder / "caps.dat", 5)
+    found["c1_f"] = capacitance(caps[:, 0], caps[:, 1] + 1j * caps[:, 2])
+    found["c2_f"] = capacitance(caps[:, 0], caps[:, 3] + 1j * caps[:, 4])
+
+    # DAC legs, p and n sides averaged
+    for stage in (1, 2):
+        for state, reference_p, reference_n in (("q1", vrefn, vrefp), ("q0", vrefp, vrefn)):
+            fits = []
+            for side, reference in (("sp", reference_p), ("sn", reference_n)):
+                leg = read_table(folder / f"leg_{state}_{side}_l{stage}", 2)
+                fits.append((reference, leg_law(leg[:, 0], leg[:, 1], reference, vcm)))
+            for name, reference in (("refp", vrefp), ("refn", vrefn)):
+                chosen = [fit for ref, fit in fits if ref == reference]
+                found.setdefault(f"dac{stage}_{name}_fits", []).extend(chosen)
+        for name in ("refp", "refn"):
+            fits = found.pop(f"dac{stage}_{name}_fits")
+            found[f"dac{stage}_{name}_ohm"] = float(np.mean([fit[0] for fit in fits]))
+            found[f"dac{stage}_{name}_ohm_per_v"] = float(np.mean([fit[1] for fit in fits]))
+        leg = read_table(folder / f"leg_cm_sp_l{stage}", 2)
+        slope = np.polyfit(leg[:, 0], leg[:, 1], 1)[0]
+        if slope >= 0:
+            raise ExtractError(f"the vcm leg of DAC{stage} does not conduct")
+        found[f"dac{stage}_cm_ohm"] = -1 / slope
+
+    # OTAs: input error tables, gain and unity-gain frequency in their integrators
+    log = (folder / "blocks_noise.sp.log").read_text()
+    for stage in (1, 2):
+        error = read_table(folder / f"ota{stage}_error.dat", 3)
+        for row, values in enumerate(error_table(error[:, 0], error[:, 1], error[:, 2], ERROR_CURRENTS)):
+            found[f"ota{stage}_error_v_{row}"] = list(values)
+        gain = read_table(folder / f"ota{stage}_gain.dat", 5)
+        found[f"ota{stage}_gain"], found[f"ota{stage}_ugf_hz"] = gain_and_ugf(
+            gain[:, 0], gain[:, 1] + 1j * gain[:, 2], gain[:, 3] + 1j * gain[:, 4])
+        found[f"ota{stage}_ideal"] = 0
+        found[f"noise{stage}_vrms"] = echoed(log, f"noise{stage}_vrms")
+
+    # DAC pulse timing and the comparator
+    pulses = read_table(folder / "dac_pulses.dat", 4)
+    falls = clock_edges(pulses[:, 0], pulses[:, 1], rising=False)
+    rises = clock_edges(pulses[:, 0], pulses[:, 1], rising=True)
+    if len(falls) < 3 or len(rises) < 4:
+        raise ExtractError("the DAC deck's clock has too few edges")
+    timing = pulse_timing(pulses, falls[1:3], [rise for rise in rises if rise > falls[1]][:2])
+    found["dac_delay_ns"] = float(np.mean([delay for delay, _ in timing])) * 1e9
+    found["dac_width_error_q1_ns"] = float(np.mean([width for _, width in timing[:2]])) * 1e9
+    found["dac_width_error_q0_ns"] = float(np.mean([width for _, width in timing[2:]])) * 1e9
+    found["comp_offset_v"], found["comp_delay_ns"] = comparator(read_table(folder / "comp_steps.dat", 4))
+    return found
+
+
+def write_parameters(found, path):
+    lines = [f"# model parameters at {os.environ.get('SIGNOFF_CORNER', 'unknown corner')}, written by model/extract.py"]
+    for name, value in found.items():
+        if isinstance(value, list):
+            lines.append(f"{name} = " + " ".join(f"{item:.9g}" for item in value))
+        else:
+            lines.append(f"{name} = {value:.9g}")
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def run(folder):
+    """Simulate every block deck in folder at the signoff corner and write model.params there."""
+    header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
+    if not header or not netlist:
+        raise ExtractError("SIGNOFF_HEADER and SIGNOFF_NETLIST must name the corner's header and cells")
+    for deck in DECKS:
+        simulate(deck, folder, header, netlist)
+    found = parameters(folder, *(float(os.environ[f"SIGNOFF_{name}"]) for name in ("VCM", "VREFP", "VREFN")))
+    write_parameters(found, Path(folder) / "model.params")
+    return found
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
+    parser.add_argument("--parse-only", action="store_true", help="read the results already in the folder")
+    args = parser.parse_args(argv)
+    try:
+        if args.parse_only:
+            found = parameters(args.folder, *(float(os.environ.get(f"SIGNOFF_{name}", default))
+                                               for name, default in (("VCM", 0.7), ("VREFP", 1.1), ("VREFN", 0.3))))
+            write_parameters(found, Path(args.folder) / "model.params")
+        else:
+            found = run(args.folder)
+    except (ExtractError, KeyError, OSError) as error:
+        sys.exit(f"model parameters: {error}")
+    for name, value in found.items():
+        if not isinstance(value, list):
+            print(f"{name}: {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()

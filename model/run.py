@@ -1,0 +1,143 @@
+#!/usr/bin/env python3
+"""Command benches of the model: its SNDR and dynamic range, and its density against the transistors."""
+import argparse
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
+import extract  # noqa: E402
+import mod_figures  # noqa: E402
+
+ROOT = extract.ROOT
+BENCH = ROOT / "build" / "model" / "bench" / "mod2_bench"
+SNDR_CLOCKS = 65536
+SNDR_BIN = 67                  # 5.23 kHz, so the second and third harmonics fall in band
+SWEEP_CLOCKS = 8192
+SWEEP_BIN = 9                  # 5.63 kHz
+SWEEP_DBFS = [-80, -60, -40, -20, -10, -6, -3, -1]
+WINDOW_CLOCKS = 256
+
+
+class RunError(Exception):
+    pass
+
+
+def record(folder, name, params, clocks, extra):
+    """Run the model bench and return the path of its bit file."""
+    if not BENCH.is_file():
+        raise RunError(f"{BENCH} is missing; `make model-bench` builds it")
+    bits = Path(folder) / f"{name}.bits"
+    done = subprocess.run([str(BENCH), f"+model_params={params}", f"+clocks={clocks}", f"+bits={bits}", *extra],
+                          capture_output=True, text=True)
+    (Path(folder) / f"{name}.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or not bits.is_file():
+        raise RunError(f"the model run {name} failed: {(done.stdout + done.stderr).strip()[-300:]}")
+    return bits
+
+
+def spectrum(bits, bin_index, clocks, csv=None):
+    """Figures of spectrum.py on a bit file, as a dict."""
+    command = [sys.executable, str(ROOT / "scripts" / "spectrum.py"), "bits", str(bits), "--bin", str(bin_index),
+               "--clocks", str(clocks)] + (["--csv", str(csv)] if csv else [])
+    done = subprocess.run(command, capture_output=True, text=True)
+    if done.returncode != 0:
+        raise RunError(f"spectrum of {bits.name}: {done.stderr.strip()}")
+    figures = {}
+    for line in done.stdout.split("\n"):
+        if " = " in line:
+            name, value = line.split(" = ")
+            figures[name.strip()] = float(value)
+    if "sndr_db" not in figures:
+        raise RunError(f"spectrum of {bits.name} printed no sndr_db")
+    return figures
+
+
+def sndr(folder):
+    found = extract.run(folder)
+    params = Path(folder) / "model.params"
+
+    # -6 dBFS, coherent, with the clock jitter and the integrators' noise
+    bits = record(folder, "sndr", params, SNDR_CLOCKS, [f"+sine_bin={SNDR_BIN}", "+amplitude_dbfs=-6"])
+    main = spectrum(bits, SNDR_BIN, SNDR_CLOCKS, Path(folder) / "spectrum.csv")
+
+    # amplitude sweep on short records
+    rows = []
+    for level in SWEEP_DBFS:
+        bits = record(folder, f"sweep{level}", params, SWEEP_CLOCKS, [f"+sine_bin={SWEEP_BIN}", f"+amplitude_dbfs={level}"])
+        rows.append((level, spectrum(bits, SWEEP_BIN, SWEEP_CLOCKS)["sndr_db"]))
+    sweep = Path(folder) / "sweep.csv"
+    sweep.write_text("amplitude_dbfs,sndr_db\n" + "".join(f"{level},{value:.3f}\n" for level, value in rows))
+    done = subprocess.run([sys.executable, str(ROOT / "scripts" / "spectrum.py"), "range", str(sweep)],
+                          capture_output=True, text=True)
+    if done.returncode != 0 or "dr_db = " not in done.stdout:
+        raise RunError(f"dynamic range: {done.stderr.strip()}")
+
+    print("The noise in these figures is an estimate from .noise of each integrator, added as white noise of the same in-band power.")
+    for name in ("ota1_gain", "ota1_ugf_hz", "ota2_gain", "ota2_ugf_hz", "noise1_vrms", "noise2_vrms",
+                 "dac_delay_ns", "comp_offset_v"):
+        print(f"parameter {name}: {found[name]:.4g}")
+    for name in ("signal_dbfs", "h2_dbc", "h3_dbc"):
+        if name in main:
+            print(f"{name} = {main[name]:.3f}")
+    print(f"sndr_db = {main['sndr_db']:.3f}")
+    print(done.stdout.strip())
+
+
+def agree(folder, vin_fs):
+    extract.run(folder)
+    params = Path(folder) / "model.params"
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+
+    # transistors: the mod rig, one wake from power-down
+    deck = (ROOT / "benches" / "agree.sp").read_text().replace(".include ", f".include {ROOT}/benches/")
+    deck = deck.replace(".param vin_fs=0", f".param vin_fs={vin_fs}")
+    lines = deck.split("\n")
+    deck = "\n".join([lines[0], f".include {header}", f".include {netlist}"] + lines[1:])
+    path = Path(folder) / "agree.sp"
+    path.write_text(deck)
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    (Path(folder) / "agree.sp.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or "Error" in done.stdout:
+        raise RunError("the transistor run failed; see agree.sp.log")
+    data = mod_figures.read_wrdata(Path(folder) / "agree.dat")
+    supply = float(np.median(mod_figures.column(data, "v(vdd)")))
+    wake = mod_figures.measured_wake(data, supply)
+    transistors, window = mod_figures.density(data, supply, wake)
+
+    # the model over the same window, woken at the same time
+    bits = record(folder, "agree", params, WINDOW_CLOCKS,
+                  [f"+dc={vin_fs}", f"+wake_ns={wake * 1e9:.3f}", f"+window_ns={mod_figures.WINDOW_DELAY * 1e9:.3f}"])
+    values = [int(line) for line in bits.read_text().split()]
+    if len(values) != WINDOW_CLOCKS or set(values) - {0, 1}:
+        raise RunError("the model's window is not 256 bits of 0 and 1")
+    model = 2 * np.mean(values) - 1
+    print(f"density, transistors: {transistors:.6f}, model: {model:.6f}, window from {window[0] * 1e6:.4f} us")
+    print(f"density_gap = {abs(model - transistors):.6f}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=["sndr", "agree"])
+    args = parser.parse_args(argv)
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        sys.exit("model: SIGNOFF_DIR is not set; run through signoff")
+    try:
+        if args.bench == "sndr":
+            sndr(folder)
+        else:
+            vin_fs = os.environ.get("SIGNOFF_VIN_FS")
+            if vin_fs is None:
+                raise RunError("SIGNOFF_VIN_FS is not set")
+            agree(folder, float(vin_fs))
+    except (RunError, extract.ExtractError, mod_figures.BenchError, KeyError, OSError) as error:
+        sys.exit(f"model {args.bench}: {error}")
+
+
+if __name__ == "__main__":
+    main()
