@@ -42,7 +42,8 @@ covers it. Rows whose cover is a part not built yet name that part, and the part
      - A decimator flop on the rising edge takes the new bit after fast decisions and the old one after slow ones.
      - serious
      - The decimator samples q on the falling edge. The density measurement samples q there too.
-     - decimator bench and slack rows (not built yet); ``tests/test_mod_figures.py`` for the measurement
+     - ``decim_bench``, ``decim_setup_slack`` and ``decim_hold_slack``; ``tests/test_mod_figures.py`` for the
+       measurement
    * - R5
      - x2 over-swings at the fast RC corner
      - At RC 0.78 of nominal and -6 dBFS, x2 would reach 0.65 V a side with the first C2.
@@ -62,7 +63,7 @@ covers it. Rows whose cover is a part not built yet name that part, and the part
      - The sinc3 gain is 2^21, one code past 22 bits.
      - serious
      - 23-bit output words.
-     - decimator bench (not built yet)
+     - ``decim_bench``, whose full-scale cases must read exactly +-2^21
    * - R8
      - The wake figure passed a dead bias
      - With no bias current the outputs already sit at vcm through the reset switches, so the wake read 0.
@@ -75,7 +76,7 @@ covers it. Rows whose cover is a part not built yet name that part, and the part
      - ``model_agreement`` is locked at three inputs.
      - minor
      - One input a run, at each of the three.
-     - ``model_agreement`` (not built yet)
+     - ``model_agreement`` at each input and corner
    * - R10
      - The DAC pulse-width budget did not close
      - Break-before-make cut each pulse by the whole non-overlap time, 0.5 % of gain, for 0.0207 of density error
@@ -99,8 +100,9 @@ covers it. Rows whose cover is a part not built yet name that part, and the part
 Second review
 -------------
 
-A second reading of the plan and the specification gave two more cases. Neither was simulated at the time. S1
-waits for the model. For S2 the circuit's own share is simulated in the ``dacdrv`` testbench at every corner.
+A second reading of the plan and the specification gave two more cases. Neither was simulated at the time. S1 is
+covered by the model's block simulations and ``make sine``. For S2 the circuit's own share is simulated in the
+``dacdrv`` testbench at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -119,7 +121,8 @@ waits for the model. For S2 the circuit's own share is simulated in the ``dacdrv
      - serious
      - The model's integrators take each OTA's input error against output voltage and output current, limits
        included, from block simulations at the run's corner, and the SNDR run uses them.
-     - ``sndr`` (the model is not built yet, so the row is pending with this rule in its description)
+     - ``sndr`` at every corner in CI, with the error tables of ``model/blocks_ota1.sp`` and
+       ``model/blocks_ota2.sp``; ``make sine`` sets the transistor modulator's harmonics beside the model's
    * - S2
      - Clock duty cycle sets the ADC gain
      - The DAC pulse lasts for the clk low time. A 55 % high clock gives a pulse of 0.45 T and a density of 0.556
@@ -135,7 +138,7 @@ Review of the plans for the core and the model
 
 After the first circuit, the plans for the drawn core and for the model, decimator and datasheet were read against
 the specification, the plan and the sign-off command's documentation. T2 to T4 bear on the corners and the drawn
-core and are closed here. T1, T5 and T6 wait for the model and the decimator.
+core. T1, T5 and T6 were closed with the model and the decimator.
 
 .. list-table::
    :header-rows: 1
@@ -153,7 +156,9 @@ core and are closed here. T1, T5 and T6 wait for the model and the decimator.
        patch to ``ota1.spice`` leaves the model's figures alone.
      - serious
      - The model-moving fault goes into a block that stays schematic, and is shown to fail ``sndr`` first.
-     - the model fault entry (not built yet)
+       ``ota1_bias_tenth`` draws the bias mirror that feeds OTA1 ten times too long. Before it was committed,
+       ``signoff sim`` of ``model`` on a patched copy read 38.1, 52.2 and 43.1 dB at tt, ss and ff.
+     - the ``ota1_bias_tenth`` fault entry, run in CI
    * - T2
      - The CI budget did not fit a 2-core machine
      - A tt ``mod`` run cost 13 CPU-minutes on one machine. Twelve of them plus nine agreement runs come to
@@ -161,7 +166,9 @@ core and are closed here. T1, T5 and T6 wait for the model and the decimator.
      - serious
      - CI is counted in mod-units (one tt ``mod`` run of a180eb7 on the machine at hand). The run length, step
        limit and tolerance of ``mod`` were cut without touching the circuit, and the change is judged on the
-       corrected input estimate. CI is timed once pinned to two CPUs.
+       corrected input estimate. CI is timed once pinned to two CPUs. The agreement runs start at their one
+       wake, the dynamic-range sweep uses 16,384-clock records, and the model's block simulations are short
+       decks of about 20 s a corner.
      - CPU seconds per bench and the pinned wall time in the README
    * - T3
      - Two crossings can't be kept as an ``at`` row
@@ -186,14 +193,20 @@ core and are closed here. T1, T5 and T6 wait for the model and the decimator.
      - The model's technique check lands on exact comparator ties
      - From reset at an input of 0 the discrete-time comparator input reaches exactly 0, so rounding flips a bit.
      - serious
-     - Inputs off the quarter-step lattice from a non-zero state, and a tie band that both loops treat alike.
-     - ``make model`` (not built yet)
+     - Inputs off the quarter-step lattice (0.0137, 0.4321 and -0.618) from the state the model reaches 100
+       clocks after a wake. The reference loop runs in exact integers, where a tie is an exact zero that both
+       loops resolve as the model does, and the check counts the ties. The state error is counted from the
+       start of each 1,000-clock segment, because two correct loops in double precision drift apart by about
+       1e-8 of full scale over 10,000 clocks.
+     - ``make technique``, run by ``make test`` in CI and first in ``make model``
    * - T6
      - A short CIC stage may never be caught
      - A stage one bit short differs only near full scale after millions of clocks.
      - minor
      - The logic fault is one the record reaches, and the bench runs 3,000 clocks at \|u\| of 0.5 or more first.
-     - the logic fault entry (not built yet)
+       ``decim_rising_edge`` clocks the decimator on the rising edge (case R4), and the bench read 426 failures
+       with it before it was committed.
+     - the ``decim_rising_edge`` fault entry, run in CI
 
 Review of the first circuit
 ---------------------------

@@ -1,4 +1,4 @@
-* hursd2 model parameters: OTA1 input error against output voltage and current, and its gain
+* hursd2 model parameters: OTA1 input error against output voltage and current
 * The model script puts the corner's header and cells ahead of this text.
 
 * bench supply, references, reset released and DAC parked
@@ -45,10 +45,5 @@ set wr_vecnames
 * input error, the output driven through its range at five output currents
 tran 0.1u 525u 0 0.5u
 wrdata ota1_error.dat v(op_a,on_a) v(sp_a,sn_a)
-
-* gain with the same loads, the summing-node side of C1 held
-alter @vdrive_a[acmag] = 1
-ac dec 10 1k 1g
-wrdata ota1_gain.dat v(op_a,on_a) v(sp_a,sn_a)
 
 .endc

@@ -1,4 +1,4 @@
-* hursd2 model parameters: OTA2 input error against output voltage and current, and its gain
+* hursd2 model parameters: OTA2 input error against output voltage and current
 * The model script puts the corner's header and cells ahead of this text.
 
 * bench supply, references, reset released and DAC parked
@@ -47,8 +47,4 @@ set wr_vecnames
 tran 0.1u 525u 0 0.5u
 wrdata ota2_error.dat v(op_b,on_b) v(sp_b,sn_b)
 
-* gain with the same loads, the summing-node side of C2 held
-alter @vdrive_b[acmag] = 1
-ac dec 10 1k 1g
-wrdata ota2_gain.dat v(op_b,on_b) v(sp_b,sn_b)
 .endc

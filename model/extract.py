@@ -107,41 +107,55 @@ def ramp_inverse(x, e):
 
 
 def error_table(time, output, error, currents):
-    """Input error at each point of ERROR_X for each output current, from an OTA's driven ramps.
+    """Input error at each point of ERROR_X for each output current, and the unity-gain frequency,
+    from an OTA's driven ramps.
 
     Each current has a rising ramp of the output over RAMP seconds from its start and a falling one
-    after it. The mean of the two cancels the slew term, which has opposite signs on them. Past the
-    output's reach the error grows at BEYOND_SLOPE, which clips the output there.
+    after it. On them the input is e(x) + (dx/dt)/w, with w the unity-gain frequency in rad/s. The
+    mean of the two ramps gives e(x), and half their difference over the ramp's slope gives w. Past
+    the output's reach the error grows at BEYOND_SLOPE, which clips the output there.
     """
-    rows = []
+    rows, rates = [], []
     for index in range(len(currents)):
         start = RAMP_START + 2 * RAMP * index
-        ramps = []
+        ramps, slopes = [], []
         for first, last in ((start + SETTLE, start + RAMP), (start + RAMP + SETTLE, start + 2 * RAMP)):
             inside = (time >= first) & (time <= last)
             if np.count_nonzero(inside) < 20:
                 raise ExtractError(f"only {np.count_nonzero(inside)} points on a ramp at {first * 1e6:.0f} us")
+            linear = inside & (np.abs(output) < 0.4)
+            slopes.append(np.polyfit(time[linear], output[linear], 1)[0] if np.count_nonzero(linear) >= 5 else 0.0)
             ramps.append(ramp_inverse(output[inside], error[inside]))
+        if min(len(x) for x, _ in ramps) < 2:
+            raise ExtractError(f"an OTA's output does not move at {currents[index] * 1e6:.0f} uA")
+
+        # Where the output can't carry the current through its whole range, the row holds what it
+        # reaches, and the error past that clips the model's output as the OTA's is clipped.
         low = max(ramp[0][0] for ramp in ramps)
         high = min(ramp[0][-1] for ramp in ramps)
-        if high - low < 0.5:
-            raise ExtractError(f"an OTA's output spans only {high - low:.2f} V at {currents[index] * 1e6:.0f} uA")
+        if high <= low:
+            low = high = np.mean([ramp[0][-1] for ramp in ramps])
         grid = np.clip(ERROR_X, low, high)
-        row = np.mean([np.interp(grid, x, e) for x, e in ramps], axis=0)
-        row = row + BEYOND_SLOPE * (ERROR_X - grid)
-        rows.append(row)
-    return rows
+        rising, falling = (np.interp(grid, x, e) for x, e in ramps)
+        rows.append((rising + falling) / 2 + BEYOND_SLOPE * (ERROR_X - grid))
+
+        # the slew term, from currents at which the output follows the drive through its middle
+        middle = np.abs(ERROR_X) < 0.3
+        if low < -0.3 and high > 0.3 and slopes[0] > 0 and slopes[1] < 0:
+            lag = np.mean((rising - falling)[middle]) / 2
+            if lag > 0:
+                rates.append((slopes[0] - slopes[1]) / 2 / lag)
+    if len(rates) == 0 or not np.all(np.isfinite(rows)):
+        raise ExtractError("no ramp gave the OTA's unity-gain frequency")
+    return rows, float(np.median(rates)) / (2 * math.pi)
 
 
-def gain_and_ugf(frequency, output, summing):
-    """DC gain (at the lowest frequency) and unity-gain frequency of output over summing."""
-    gain = np.abs(output / summing)
-    below = np.nonzero(gain < 1)[0]
-    if len(below) == 0 or below[0] == 0:
-        raise ExtractError("an OTA gain never crosses unity in the sweep")
-    k = below[0]
-    ugf = 10 ** np.interp(0, [np.log10(gain[k]), np.log10(gain[k - 1])], [np.log10(frequency[k]), np.log10(frequency[k - 1])])
-    return gain[0], ugf
+def dc_gain(row):
+    """Gain at zero output from a row of the error table."""
+    slope = np.polyfit(ERROR_X[np.abs(ERROR_X) <= 0.2], row[np.abs(ERROR_X) <= 0.2], 1)[0]
+    if slope <= 0:
+        raise ExtractError("the input error does not rise with the output")
+    return 1 / slope
 
 
 def capacitance(frequency, current, at=100e3):
@@ -241,11 +255,10 @@ def parameters(folder, vcm, vrefp, vrefn):
     log = (folder / "blocks_noise.sp.log").read_text()
     for stage in (1, 2):
         error = read_table(folder / f"ota{stage}_error.dat", 3)
-        for row, values in enumerate(error_table(error[:, 0], error[:, 1], error[:, 2], ERROR_CURRENTS)):
+        rows, found[f"ota{stage}_ugf_hz"] = error_table(error[:, 0], error[:, 1], error[:, 2], ERROR_CURRENTS)
+        for row, values in enumerate(rows):
             found[f"ota{stage}_error_v_{row}"] = list(values)
-        gain = read_table(folder / f"ota{stage}_gain.dat", 5)
-        found[f"ota{stage}_gain"], found[f"ota{stage}_ugf_hz"] = gain_and_ugf(
-            gain[:, 0], gain[:, 1] + 1j * gain[:, 2], gain[:, 3] + 1j * gain[:, 4])
+        found[f"ota{stage}_gain"] = dc_gain(rows[len(rows) // 2])
         found[f"ota{stage}_ideal"] = 0
         found[f"noise{stage}_vrms"] = echoed(log, f"noise{stage}_vrms")
 

@@ -69,6 +69,7 @@ module mod2_bench;
   // one wake, then the record from the first falling edge after the window opens
   initial begin
     int fd, taken;
+    real x1_peak = 0, x2_peak = 0;
     #(wake_ns);
     en = 1;
     #(window_ns);
@@ -78,9 +79,15 @@ module mod2_bench;
     while (taken < clocks) begin
       @(negedge clk);
       $fdisplay(fd, "%0d", q);
+      if (dut.x_edge[0] > x1_peak || -dut.x_edge[0] > x1_peak) x1_peak = dut.x_edge[0] > 0 ? dut.x_edge[0] : -dut.x_edge[0];
+      if (dut.x_edge[1] > x2_peak || -dut.x_edge[1] > x2_peak) x2_peak = dut.x_edge[1] > 0 ? dut.x_edge[1] : -dut.x_edge[1];
       taken++;
     end
     $fclose(fd);
+
+    // differential swings at the decisions, for the datasheet
+    $display("x1_peak_v = %.4f", x1_peak);
+    $display("x2_peak_v = %.4f", x2_peak);
     if (!ready) $fatal(1, "mod2_bench: the model never became ready");
     $finish;
   end

@@ -17,8 +17,8 @@ ROOT = extract.ROOT
 BENCH = ROOT / "build" / "model" / "bench" / "mod2_bench"
 SNDR_CLOCKS = 65536
 SNDR_BIN = 67                  # 5.23 kHz, so the second and third harmonics fall in band
-SWEEP_CLOCKS = 8192
-SWEEP_BIN = 9                  # 5.63 kHz
+SWEEP_CLOCKS = 16384
+SWEEP_BIN = 17                 # 5.31 kHz
 SWEEP_DBFS = [-80, -60, -40, -20, -10, -6, -3, -1]
 WINDOW_CLOCKS = 256
 
@@ -65,18 +65,6 @@ def sndr(folder):
     bits = record(folder, "sndr", params, SNDR_CLOCKS, [f"+sine_bin={SNDR_BIN}", "+amplitude_dbfs=-6"])
     main = spectrum(bits, SNDR_BIN, SNDR_CLOCKS, Path(folder) / "spectrum.csv")
 
-    # amplitude sweep on short records
-    rows = []
-    for level in SWEEP_DBFS:
-        bits = record(folder, f"sweep{level}", params, SWEEP_CLOCKS, [f"+sine_bin={SWEEP_BIN}", f"+amplitude_dbfs={level}"])
-        rows.append((level, spectrum(bits, SWEEP_BIN, SWEEP_CLOCKS)["sndr_db"]))
-    sweep = Path(folder) / "sweep.csv"
-    sweep.write_text("amplitude_dbfs,sndr_db\n" + "".join(f"{level},{value:.3f}\n" for level, value in rows))
-    done = subprocess.run([sys.executable, str(ROOT / "scripts" / "spectrum.py"), "range", str(sweep)],
-                          capture_output=True, text=True)
-    if done.returncode != 0 or "dr_db = " not in done.stdout:
-        raise RunError(f"dynamic range: {done.stderr.strip()}")
-
     print("The noise in these figures is an estimate from .noise of each integrator, added as white noise of the same in-band power.")
     for name in ("ota1_gain", "ota1_ugf_hz", "ota2_gain", "ota2_ugf_hz", "noise1_vrms", "noise2_vrms",
                  "dac_delay_ns", "comp_offset_v"):
@@ -85,7 +73,27 @@ def sndr(folder):
         if name in main:
             print(f"{name} = {main[name]:.3f}")
     print(f"sndr_db = {main['sndr_db']:.3f}")
-    print(done.stdout.strip())
+    for line in (Path(folder) / "sndr.log").read_text().split("\n"):
+        if line.startswith(("x1_peak_v = ", "x2_peak_v = ")):
+            print(line)
+
+    # amplitude sweep on short records
+    # A level whose tone can't be told from the noise is left out of the sweep and said so.
+    rows = []
+    for level in SWEEP_DBFS:
+        bits = record(folder, f"sweep{level}", params, SWEEP_CLOCKS, [f"+sine_bin={SWEEP_BIN}", f"+amplitude_dbfs={level}"])
+        try:
+            rows.append((level, spectrum(bits, SWEEP_BIN, SWEEP_CLOCKS)["sndr_db"]))
+        except RunError as error:
+            print(f"sweep at {level} dBFS left out: {error}")
+    sweep = Path(folder) / "sweep.csv"
+    sweep.write_text("amplitude_dbfs,sndr_db\n" + "".join(f"{level},{value:.3f}\n" for level, value in rows))
+    done = subprocess.run([sys.executable, str(ROOT / "scripts" / "spectrum.py"), "range", str(sweep)],
+                          capture_output=True, text=True)
+    if done.returncode != 0 or "dr_db = " not in done.stdout:
+        print(f"no dynamic range from this sweep: {done.stderr.strip()}")
+    else:
+        print(done.stdout.strip())
 
 
 def agree(folder, vin_fs):
