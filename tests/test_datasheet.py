@@ -250,7 +250,8 @@ def test_whole_datasheet(tmp_path):
     # 0.24 V over 1.5 uA is 160 kohm at ff, which is 160 * 160 / 224 = 114 kohm running
     assert "240, 200 and 160 kohm at ss, tt and ff" in text
     assert "about 114 to 171 kohm from ff to ss" in text
-    assert "not measured (the real-number model" in text
+    # rows with no value in the fixture print as not measured; their reason comes from the live pending list
+    assert "not measured" in text
     for name in ("model_spectrum.png", "model_sndr.png", "ota1_loop_gain.png"):
         assert (tmp_path / "doc" / name).is_file()
 

@@ -109,7 +109,8 @@ Each run has one thread and a CPU of its own, so they stand for CPU seconds.
 
 ## Getting started
 
-The checks need ngspice 45, Magic and Netgen, the SKY130 PDK under $PDK_ROOT, and `signoff`, the project's
+The checks need ngspice 45, Magic and Netgen, Verilator 5 and Icarus Verilog, Yosys and OpenROAD with the stock flow
+under $FLOW_HOME, the SKY130 PDK under $PDK_ROOT, and `signoff`, the project's
 sign-off command, which runs every bench at every corner and holds each figure to the specification. Only a run
 whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list
 (signoff/pending), which CI prints. make builds its own Python environment in build/venv (NumPy, pytest, Matplotlib
@@ -122,6 +123,11 @@ and the klayout module, from requirements.txt), and installs python3-venv with a
 | `make corners` | the modulator at ss and ff (or `CORNER=`, `VDD=`, `T=`), the OTA1 offset over 50 samples, and the modulator at vin_fs = 0 over 8 mismatch samples with the spread of its corrected input estimate |
 | `make crossings` | each block's short bench, and the modulator at ±0.5 of full scale, at the four crossings of the ranges (recorded in doc/crossings.md) |
 | `make gds` | the core's layout script, build/gds/ota1.gds and rnet1.gds |
+| `make model` | the model's technique check against the discrete-time loop, then the `model` bench at one corner (`CORNER=`, tt by default) with its spectrum and SNDR-against-amplitude plots in build/model |
+| `make technique` | the technique check alone (also part of `make test`) |
+| `make decim` | the decimator's self-checking bench around the model, the Icarus reset test and the OpenROAD flow |
+| `make flow` | the decimator through the kit's stock OpenROAD flow into build/flow |
+| `make sine` | the transistor modulator with a -6 dBFS sine over 8,192 clocks at tt beside the model's record of the same input, outside CI (over an hour of CPU) |
 | `make datasheet` | doc/datasheet.md and its plots, from the tables and run folders of the last `make signoff` and the run record it writes (build/signoff/run.txt) |
 | `make core` | the layout, `signoff run signoff/core.toml` (DRC, LVS, extraction and the core's rows), then `pm1` at three corners and `mod` at tt on the extracted core |
 
@@ -134,7 +140,11 @@ CI (.ci/run) installs what it uses and runs `make test`.
 | analog/ | one subcircuit a file: bias, ota1, ota2, rnet1, rnet2, comp, dacdrv, clkbuf, wake, and the levels integ1, integ2, mod2 |
 | layout/ | the klayout.db script of the drawn core (ota1 and rnet1) and the script of its picture |
 | benches/ | ngspice testbenches, the bias design current (bias.inc) and the crossings configuration |
-| scripts/ | the clock generator, the modulator figures with the corrected input estimate, the noise share, the mismatch spread and the datasheet |
+| model/ | the real-number model with its record and technique benches, its ideal parameters, and the block decks and script that take its parameters at a corner |
+| rtl/ | the sinc3 decimator |
+| verif/ | the decimator's self-checking bench around the model and its Icarus reset test |
+| flow/ | the decimator's OpenROAD configuration, constraints and its one script |
+| scripts/ | the clock generator, the modulator figures with the corrected input estimate, the noise share, the mismatch spread, the spectrum and dynamic range, the datasheet and the model's plots |
 | tests/ | tests of the measurement code, test inputs in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | hursd2.toml (every locked row), core.toml (the drawn core), crossing.toml (the cold crossings), the blocks and benches they share, the copied locked limits and the pending list |
 | doc/ | datasheet and its template, design review, design notes, the crossings record, the core's layout picture and the datasheet's plots |

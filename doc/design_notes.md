@@ -286,3 +286,45 @@ The reset test (verif/reset_tb.sv, in Icarus) holds rst_n low with ready and q u
 unknown and then toggling through x, and checks all 25 output bits at each step. A clean start with five words of
 a pseudo-random stream follows, checked at every edge. unknown_bits counts the output bits that were ever x or z. A
 start that gives fewer than four words or no first_valid prints no figure, so the row fails.
+
+## Model: clock time in the integration
+
+The first model runs drifted from the discrete-time loop by 0.7 % of a DAC step a half period. Verilator 5.046
+floors `$realtime` to the time unit when it sits inside a product (`$realtime * 1e-9` gave 97 and 98 ns for a half
+period of 97.65625 ns), while the same call on its own line is exact. The model now runs on a 1 fs time unit and
+takes each span as a whole number of femtoseconds from `$time`, so spans stay exact over any record length.
+
+## Model: technique check in double precision
+
+With the clock fixed, the model's states still parted from the discrete-time loop by about 1.6e-8 of full scale
+after 10,000 clocks against the 1e-9 of the check. The cause is rounding. The input and DAC currents are rounded
+differently in each path, so the first state gains a bias of about 1e-16 of full scale a clock, and the second
+state integrates it into a quadratic drift. Small inputs were worse at first, because the input side was formed as
+vcm + u/2 and lost its low bits to 0.7 V. The model now works in offsets from vcm (exact by Sterbenz's lemma), runs
+one Heun step per event span when both OTAs are ideal, and keeps a compensated sum of each state. What is left is
+the double-precision limit, so the check counts the state error from the start of each 1,000-clock segment, where
+it reads 6.4e-11 to 1.4e-10, and prints the drift over the whole record beside it. The reference loop runs in exact
+integers, so a tie at the comparator is an exact zero (0.0137, 0.4321 and -0.618 are whole numbers of 1/20000 of
+full scale, and the loop returns to zero 24 to 40 times in 10,000 clocks). Both loops resolve a tie as the model
+did, and every other bit agrees.
+
+## Model: OTA error sweeps
+
+The OTA error was first taken from a DC sweep of the open-loop OTA. In the kit's compatibility mode ("hs a") every
+point of that sweep failed Newton iteration and fell back to gmin stepping and a pseudo-transient operating point,
+about 4,500 iterations a point and minutes a sweep. A unity-gain loop through resistors converged no better, rang at
+ss where the output stage runs short of current, and an AC analysis after it found the OTA's latched operating point
+at ss. The deck now drives the OTA in a unity-gain loop of 1 Mohm with 5 pF across each resistor, in a slow
+transient up and down its output range at each of five output currents, and the model takes the mean of the two
+ramps as the static error and their difference over the ramp slope as the unity-gain frequency. No AC analysis is
+left in that deck, and each OTA takes 2 to 7 s a corner.
+
+The ramps show a real limit. At ss OTA2 can't sink or source 20 uA on top of its load, and its output stays near
+one rail at that current. The table keeps that row as measured, and the model's output then clips there.
+
+## Model: amplitude sweep
+
+The dynamic range is taken from the noise-limited points of the sweep (at or below -20 dBFS), which must agree
+within 3 dB. With 8,192-clock records their SNDR less amplitude spread over 3.9 dB at tt, because too few bins carry
+the noise. The sweep now uses 16,384-clock records, where the spread is about 2 dB, and a level whose tone can't be
+found in the noise is left out and said so.
