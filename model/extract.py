@@ -70,7 +70,10 @@ def echoed(log, name):
     found = re.findall(rf"^{name} = (\S+)", log, re.M)
     if len(found) != 1:
         raise ExtractError(f"{name}: printed {len(found)} times")
-    value = float(found[0])
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise ExtractError(f"{name}: unreadable value {found[0]}") from None
     if not math.isfinite(value) or value <= 0:
         raise ExtractError(f"{name} = {value}")
     return value
@@ -91,7 +94,10 @@ def resistor_law(across, current):
 def leg_law(node, current, reference, vcm):
     """Resistance of a DAC leg at the voltage across it with the summing node at vcm, and its slope."""
     across = reference - node
-    resistance = across / current
+    with np.errstate(divide="ignore", invalid="ignore"):
+        resistance = across / current
+    if not np.all(np.isfinite(resistance)):
+        raise ExtractError("a DAC leg does not conduct")
     if np.any(resistance <= 0):
         raise ExtractError("a DAC leg conducts against its voltage")
     slope, at_vcm = np.polyfit(across - (reference - vcm), resistance, 1)
@@ -160,6 +166,8 @@ def dc_gain(row):
 
 def capacitance(frequency, current, at=100e3):
     k = int(np.argmin(np.abs(frequency - at)))
+    if abs(frequency[k] - at) > 0.01 * at or not abs(current[k]) > 0:
+        raise ExtractError(f"no capacitor current at {at / 1e3:.0f} kHz")
     return abs(current[k]) / (2 * math.pi * frequency[k])
 
 
