@@ -50,6 +50,6 @@ cw_dzb dzb 0 60f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 10p 650n 0 1n
+tran 10p 700n 0 1n
 wrdata dac_pulses.dat v(clk) i(vsump) i(vsumn)
 .endc
