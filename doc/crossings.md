@@ -3,8 +3,13 @@
 The three sign-off corners put slow transistors with cold and fast with hot. The specification's ranges allow four
 more crossings, and each block's shortest bench and the whole modulator at ±0.5 of full scale were run there once
 with `make crossings` (`signoff sim benches/crossings.toml BENCH --corner ...`) at commit b625af4, with the
-comparator bench at the 100 ps step limit it has now. OTA1 and rnet1 are simulated from their extracted layout,
+comparator bench at the 100 ps step limit it had then. OTA1 and rnet1 are simulated from their extracted layout,
 every other block from its schematic. Every bench ran, and every figure met its row.
+
+Since then the comparator bench limits its step to 100 ps only around each decision and the DAC driver bench takes
+its thresholds from gate ramps inside the transient (doc/design_notes.md, "Comparator and DAC driver bench run
+time"). Both were run again at every corner and crossing where CI runs them (tt, ss, ff, the two hot crossings and
+the two cold ones), and every figure met its row. The table below is still the record of b625af4.
 
 | Crossing | Process | vdd (V) | T (C) | res, cap |
 |---|---|---|---|---|
