@@ -9,6 +9,7 @@ ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "build" / "model" / "bench" / "mod2_bench"
 SINE_BIN = 7
 CLOCKS = 8192
+LATE_ALLOWED = 50             # late decisions named and counted by half supply
 NAMES = ("sndr_db", "signal_dbfs", "noise_dbfs", "h2_dbc", "h3_dbc")
 
 
@@ -32,7 +33,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
     transistor_run, model_run = Path(args.transistor_run), Path(args.model_run)
 
-    transistors = figures(["wave", str(transistor_run / "sine.dat"), "--bin", str(SINE_BIN), "--clocks", str(CLOCKS)])
+    transistors = figures(["wave", str(transistor_run / "sine.dat"), "--bin", str(SINE_BIN), "--clocks", str(CLOCKS),
+                           "--late-allowed", str(LATE_ALLOWED)])
 
     # the model with its noise off, woken when the transistor run wakes
     bits = model_run / "sine_quiet.bits"

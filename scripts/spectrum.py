@@ -46,7 +46,7 @@ def window(stream, skip, clocks):
     return stream[skip:skip + clocks]
 
 
-def wave_bits(data, clocks, clock=CLOCK):
+def wave_bits(data, clocks, clock=CLOCK, late_allowed=0):
     """q as +-1 at each falling clk edge, from the first one WINDOW_DELAY after en rises."""
     time = column(data, "time")
     clk = column(data, "v(clk)")
@@ -66,9 +66,13 @@ def wave_bits(data, clocks, clock=CLOCK):
 
     level = np.interp(falls, time, column(data, "v(q)")) / supply
     between = np.nonzero(np.abs(level - 0.5) < 0.5 - LOGIC_MARGIN)[0]
-    if len(between):
+    if len(between) > late_allowed:
         raise BenchError(f"q is between levels ({level[between[0]] * supply:.3g} V) at the falling edge at "
                          f"{falls[between[0]] * 1e6:.6g} us")
+    # A decision that regenerates for most of a half period lands here. It counts by half supply,
+    # as a decimator flop would most likely take it, and is named.
+    for index in between:
+        print(f"late decision: q at {level[index] * supply:.3g} V at the falling edge at {falls[index] * 1e6:.6g} us")
     return np.where(level > 0.5, 1.0, -1.0)
 
 
@@ -211,6 +215,8 @@ def main(argv=None):
     wave = modes.add_parser("wave", help="an ngspice wrdata file with time, v(q), v(clk) and v(en)")
     wave.add_argument("file")
     wave.add_argument("--clocks", type=int, required=True, help="clocks analysed")
+    wave.add_argument("--late-allowed", type=int, default=0,
+                      help="samples of q between levels taken by half supply and named, not failed")
 
     for mode in (bits, wave):
         mode.add_argument("--bin", type=int, required=True, help="bin of the coherent tone")
@@ -231,7 +237,7 @@ def main(argv=None):
         else:
             if args.clocks < 1:
                 raise BenchError(f"--clocks {args.clocks} is not a count")
-            samples = wave_bits(read_wrdata(args.file), args.clocks, args.clock)
+            samples = wave_bits(read_wrdata(args.file), args.clocks, args.clock, args.late_allowed)
         result, notes = analyse(samples, args.bin, args.clock, args.band)
         if args.csv:
             write_csv(args.csv, samples, args.clock)

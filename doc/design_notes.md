@@ -328,3 +328,25 @@ The dynamic range is taken from the noise-limited points of the sweep (at or bel
 within 3 dB. With 8,192-clock records their SNDR less amplitude spread over 3.9 dB at tt, because too few bins carry
 the noise. The sweep now uses 16,384-clock records, where the spread is about 2 dB, and a level whose tone can't be
 found in the noise is left out and said so.
+
+## Transistor modulator on a sine
+
+`make sine` on commit 9d69a64 ran the transistor modulator at tt with a -6 dBFS sine over 8,192 clocks (3944 s of
+CPU). Its spectrum has a white in-band floor near -50 dBFS a bin and reads 34.6 dB SNDR, against 79.9 dB for the
+model on the same record with its noise off. The record also holds 21 decisions that reached half supply later
+than 30 ns after the clock edge, and 8 that were still between levels at the falling edge. A StrongARM that
+regenerates in about a nanosecond can't take 100 ns, and the comparator bench showed that a step longer than the
+regeneration time flips or stalls small decisions, so the likely cause is the modulator rig's 10 ns step limit and
+loose tolerances, chosen for the 256-clock density window. A wrong bit is white error that the loop does not shape,
+and a few hundred of them in 8,192 clocks would give this floor. The nine CI `mod` records agree: 23 of 2421
+decisions there differ from the sign of x2 interpolated at the edge. This is not yet shown. The next step is a rerun
+with 100 ps steps for 10 ns after each rising edge, which costs several hours of CPU for this record. spectrum.py's
+wave mode now names a late decision and counts it by half supply, as a decimator flop most likely would, where it
+used to fail the record.
+
+## CI run time with the model
+
+The pinned CI run of 9d69a64 took 4509 s of CPU, 12.1 mod-units. The nine agreement runs take 180 s each, 21 s of
+it in the block decks, and the flow 256 s. A lighter floorplan for the flow (40 % utilisation, density 0.6, placement
+neither timing- nor routability-driven) took it to 176 s with 8.665 ns of setup and 0.175 ns of hold slack and
+26,876 um2 of core, but came after the timed run and was not taken.
