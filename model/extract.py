@@ -37,18 +37,24 @@ def compose(deck, header, netlist):
     return "\n".join(lines) + "\n" + text + "\n.end\n"
 
 
-def simulate(deck, folder, header, netlist):
-    """Run one deck in folder; return its log, or raise when ngspice reports an error."""
-    path = Path(folder) / deck
-    path.write_text(compose(deck, header, netlist))
+def run_deck(text, name, folder):
+    """Write a whole deck into folder and run it there; return its log, or raise when ngspice reports
+    an error anywhere in it."""
+    path = Path(folder) / name
+    path.write_text(text)
     done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
-    (Path(folder) / (deck + ".log")).write_text(log)
+    (Path(folder) / (name + ".log")).write_text(log)
     bad = [line for line in log.split("\n")
-           if re.search(r"^\s*(Error|ERROR|Fatal)\b|error:|Timestep too small|simulation\(s\) aborted|no such vector", line)]
+           if re.search(r"Error|ERROR|Fatal|error:|Timestep too small|simulation\(s\) aborted|no such vector", line)]
     if done.returncode != 0 or bad:
-        raise ExtractError(f"{deck}: ngspice failed ({done.returncode}): {'; '.join(bad[:3])}")
+        raise ExtractError(f"{name}: ngspice failed ({done.returncode}): {'; '.join(bad[:3])}")
     return log
+
+
+def simulate(deck, folder, header, netlist):
+    """Run one block deck of model/ in folder at the corner of header and netlist; return its log."""
+    return run_deck(compose(deck, header, netlist), deck, folder)
 
 
 def read_table(path, columns):
@@ -241,18 +247,14 @@ def parameters(folder, vcm, vrefp, vrefn):
 
     # DAC legs, p and n sides averaged
     for stage in (1, 2):
+        fits = {"refp": [], "refn": []}
         for state, reference_p, reference_n in (("q1", vrefn, vrefp), ("q0", vrefp, vrefn)):
-            fits = []
             for side, reference in (("sp", reference_p), ("sn", reference_n)):
                 leg = read_table(folder / f"leg_{state}_{side}_l{stage}", 2)
-                fits.append((reference, leg_law(leg[:, 0], leg[:, 1], reference, vcm)))
-            for name, reference in (("refp", vrefp), ("refn", vrefn)):
-                chosen = [fit for ref, fit in fits if ref == reference]
-                found.setdefault(f"dac{stage}_{name}_fits", []).extend(chosen)
-        for name in ("refp", "refn"):
-            fits = found.pop(f"dac{stage}_{name}_fits")
-            found[f"dac{stage}_{name}_ohm"] = float(np.mean([fit[0] for fit in fits]))
-            found[f"dac{stage}_{name}_ohm_per_v"] = float(np.mean([fit[1] for fit in fits]))
+                fits["refp" if reference == vrefp else "refn"].append(leg_law(leg[:, 0], leg[:, 1], reference, vcm))
+        for name, chosen in fits.items():
+            found[f"dac{stage}_{name}_ohm"] = float(np.mean([fit[0] for fit in chosen]))
+            found[f"dac{stage}_{name}_ohm_per_v"] = float(np.mean([fit[1] for fit in chosen]))
         leg = read_table(folder / f"leg_cm_sp_l{stage}", 2)
         slope = np.polyfit(leg[:, 0], leg[:, 1], 1)[0]
         if slope >= 0:

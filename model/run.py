@@ -106,12 +106,7 @@ def agree(folder, vin_fs):
     deck = deck.replace(".param vin_fs=0", f".param vin_fs={vin_fs}")
     lines = deck.split("\n")
     deck = "\n".join([lines[0], f".include {header}", f".include {netlist}"] + lines[1:])
-    path = Path(folder) / "agree.sp"
-    path.write_text(deck)
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    (Path(folder) / "agree.sp.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or "Error" in done.stdout:
-        raise RunError("the transistor run failed; see agree.sp.log")
+    extract.run_deck(deck, "agree.sp", folder)
     data = mod_figures.read_wrdata(Path(folder) / "agree.dat")
     supply = float(np.median(mod_figures.column(data, "v(vdd)")))
     wake = mod_figures.measured_wake(data, supply)
