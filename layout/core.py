@@ -34,6 +34,7 @@ class Sheet:
         self.cell = layout.create_cell(name)
         self.tracks = {}
         self.widths = widths or {}
+        self.reach = {}
 
     def width(self, net):
         return self.widths.get(net, TRACK_WIDTH)
@@ -83,12 +84,22 @@ class Sheet:
         self.box("met1", x - width / 2, y_from, x + width / 2, y_to)
         self.via("via", x, y_to)
 
+    def extent(self, net):
+        """Lowest and highest edge of a net's tracks."""
+        pieces = self.tracks[net]
+        return (min(piece[0] - piece[3] / 2 for piece in pieces),
+                max(piece[0] + piece[3] / 2 for piece in pieces))
+
     def column(self, net, x):
-        """Vertical met3 joining every track of a net, each track stretched to reach it."""
+        """Vertical met3 joining every track of a net, each track stretched to reach it.
+
+        The column runs on past the net's tracks to any span given in reach.
+        """
         pieces = self.tracks[net]
         half = max(COLUMN_WIDTH, self.width(net)) / 2
-        low = min(piece[0] - piece[3] / 2 for piece in pieces)
-        high = max(piece[0] + piece[3] / 2 for piece in pieces)
+        low, high = self.extent(net)
+        if net in self.reach:
+            low, high = min(low, self.reach[net][0]), max(high, self.reach[net][1])
         self.box("met3", x - half, low, x + half, high)
         for piece in pieces:
             y, x1, x2, width = piece
@@ -259,10 +270,11 @@ def resistor_block(sheet, x0, base, strips, top_nets, bottom_nets, pitch=2.0):
     return x0 + width + 0.5, base, top_edge
 
 
-def mim(sheet, x0, y0, w, l, top_net, bottom_net, track_y, flip=False):
+def mim(sheet, x0, y0, w, l, top_net, bottom_net, track_y, flip=False, mirror=False):
     """cap_mim_m3_1 of capm w by l, both plates brought to met2 tracks on one side.
 
-    With flip the tracks lie above the capacitor instead of below it.
+    With flip the tracks lie above the capacitor instead of below it. With mirror both tabs are
+    drawn as the mirror image about the capacitor's centre, the bottom plate's on the right.
     """
     sheet.box("capm", x0, y0, x0 + w, y0 + l)
     sheet.box("met4", x0 + 0.2, y0 + 0.2, x0 + w - 0.2, y0 + l - 0.2)
@@ -271,57 +283,70 @@ def mim(sheet, x0, y0, w, l, top_net, bottom_net, track_y, flip=False):
     sign = 1 if flip else -1
     sheet.box("met3", x0 - 0.2, y0 - 0.2, x0 + w + 0.2, y0 + l + 0.2)
 
-    # bottom plate tab on the left, top plate tab on the right
+    # bottom plate tab on the left, top plate tab on the right, unless mirrored
     tab = 2.0
+    left, right = x0 - 0.2, x0 + w - 0.2 - tab
+    if mirror:
+        left, right = x0 + w + 0.2 - tab, x0 + 0.2
     far = track_y[bottom_net] + sign * 0.5
-    sheet.box("met3", x0 - 0.2, edge, x0 - 0.2 + tab, far)
-    sheet.cuts("via2", x0, track_y[bottom_net] - 0.1, x0 - 0.4 + tab, track_y[bottom_net] + 0.1, 0.2, 0.4)
-    sheet.box("met2", x0 - 0.2, track_y[bottom_net] - 0.2, x0 - 0.2 + tab, track_y[bottom_net] + 0.2)
+    sheet.box("met3", left, edge, left + tab, far)
+    sheet.cuts("via2", left + 0.2, track_y[bottom_net] - 0.1, left + tab - 0.2, track_y[bottom_net] + 0.1, 0.2, 0.4)
+    sheet.box("met2", left, track_y[bottom_net] - 0.2, left + tab, track_y[bottom_net] + 0.2)
     far_top = track_y[top_net] + sign * 0.5
-    sheet.box("met4", x0 + w - 0.2 - tab, y0 + l / 2, x0 + w - 0.2, edge + sign * 2.0)
+    sheet.box("met4", right, y0 + l / 2, right + tab, edge + sign * 2.0)
     island_low, island_high = sorted((edge + sign * 1.5, far_top))
-    sheet.box("met3", x0 + w - 0.2 - tab, island_low, x0 + w - 0.2, island_high)
-    sheet.cuts("via3", x0 + w - tab, edge + sign * 1.6, x0 + w - 0.4, edge + sign * 1.9, 0.2, 0.4)
-    sheet.cuts("via2", x0 + w - tab, track_y[top_net] - 0.1, x0 + w - 0.4, track_y[top_net] + 0.1, 0.2, 0.4)
-    sheet.box("met2", x0 + w - 0.2 - tab, track_y[top_net] - 0.2, x0 + w - 0.2, track_y[top_net] + 0.2)
+    sheet.box("met3", right, island_low, right + tab, island_high)
+    sheet.cuts("via3", right + 0.2, edge + sign * 1.6, right + tab - 0.2, edge + sign * 1.9, 0.2, 0.4)
+    sheet.cuts("via2", right + 0.2, track_y[top_net] - 0.1, right + tab - 0.2, track_y[top_net] + 0.1, 0.2, 0.4)
+    sheet.box("met2", right, track_y[top_net] - 0.2, right + tab, track_y[top_net] + 0.2)
 
 
-def spines(sheet, x, nets):
-    """One met3 column a net, leftwards from x."""
+def spines(sheet, x, nets, direction=-1):
+    """One met3 column a net, leftwards from x, or rightwards with direction 1."""
     for net in nets:
         half_width = max(COLUMN_WIDTH, sheet.width(net)) / 2
-        x -= half_width
+        x += direction * half_width
         sheet.column(net, x)
-        x -= half_width + 0.8
+        x += direction * (half_width + 0.8)
+
+
+def row_width(islands, gap=0.8):
+    """Width of a mos_row's diffusion, from its first island's left edge to its last one's right edge."""
+    return sum(len(island["gates"]) * (island["l"] + 0.29) + 0.29 for island in islands) + gap * (len(islands) - 1)
 
 
 def ota1(layout):
     sheet = Sheet(layout, "ota1", {"vdd": 1.0, "vss": 1.0, "tail": 1.0, "outp": 0.8, "outn": 0.8})
-    x0, base = 0.0, 0.0
 
-    # clamps, CMFB mirror and output-source feed
+    # Every row is centred on x = 0, the input pair's centre. Paired nets keep their p and n
+    # tracks in mirrored order about a shared net where the row allows it.
+    def row(base, kind, islands, bulk, sd_nets, gate_nets):
+        _, _, top = mos_row(sheet, -row_width(islands) / 2, base, kind, islands, bulk, sd_nets, gate_nets)
+        return top
+
+    # load bias, clamps, CMFB mirror and output-source feed
     islands = [
         dict(w=2.0, l=2.0, terms=["nfast", "vss", "pout", "vss"], gates=["nfast"] * 3),
         dict(w=4.0, l=1.0, terms=["tail_ctrl", "vss", "cm_mirror"], gates=["cm_mirror"] * 2),
-        dict(w=4.0, l=1.0, terms=["vss", "cm_dump"], gates=["cm_dump"]),
         dict(w=0.42, l=0.15, terms=["enb", "vss"], gates=["en"]),
         dict(w=0.42, l=0.15, terms=["nfast", "vss", "nbias"], gates=["enb"] * 2),
         dict(w=0.42, l=0.15, terms=["cm_dump", "vss", "cm_mirror"], gates=["enb"] * 2),
-        dict(w=0.42, l=0.15, terms=["vcm", "o1p", "vcm", "o1n", "vcm"], gates=["enb"] * 4),
-    ]
-    _, _, base = mos_row(sheet, x0, base, "n", islands, "vss",
-                         ["vss", "nfast", "pout", "tail_ctrl", "cm_mirror", "cm_dump", "enb", "nbias", "vcm", "o1p", "o1n"],
-                         ["nfast", "cm_mirror", "cm_dump", "en", "enb"])
-
-    # first-stage loads A BB A, and the load bias
-    islands = [
+        dict(w=4.0, l=1.0, terms=["vss", "cm_dump"], gates=["cm_dump"]),
         dict(w=5.0, l=8.0, terms=["nbias_s", "nbias"], gates=["nbias"]),
+    ]
+    base = row(0.0, "n", islands, "vss",
+               ["vss", "nfast", "pout", "tail_ctrl", "cm_mirror", "cm_dump", "enb", "nbias", "nbias_s"],
+               ["nfast", "cm_mirror", "cm_dump", "en", "enb", "nbias"])
+
+    # first-stage loads A BB A between the o1 clamps
+    islands = [
+        dict(w=0.42, l=0.15, terms=["vcm", "o1p", "vcm"], gates=["enb"] * 2),
         dict(w=10.0, l=8.0, terms=["degen_p", "o1p"], gates=["nbias"]),
         dict(w=10.0, l=8.0, terms=["o1n", "degen_n", "o1n"], gates=["nbias"] * 2),
         dict(w=10.0, l=8.0, terms=["o1p", "degen_p"], gates=["nbias"]),
+        dict(w=0.42, l=0.15, terms=["vcm", "o1n", "vcm"], gates=["enb"] * 2),
     ]
-    _, _, base = mos_row(sheet, x0, base + 0.6, "n", islands, "vss",
-                         ["vss", "degen_p", "degen_n", "o1p", "o1n", "nbias_s", "nbias"], ["nbias"])
+    base = row(base + 0.6, "n", islands, "vss", ["degen_p", "o1p", "vss", "o1n", "degen_n", "vcm"], ["nbias", "enb"])
 
     # second stage A BB A between its foot switches
     def pair(drain, foot, gate):
@@ -333,8 +358,7 @@ def ota1(layout):
         pair("outn", "foot_n", "o1n"), pair("outp", "foot_p", "o1p"),
         dict(w=8.0, l=0.15, terms=["vss", "foot_n", "vss"], gates=["en"] * 2),
     ]
-    _, _, base = mos_row(sheet, x0, base + 0.6, "n", islands, "vss",
-                         ["vss", "foot_p", "foot_n", "outp", "outn"], ["en", "o1p", "o1n"])
+    base = row(base + 0.6, "n", islands, "vss", ["foot_p", "outp", "vss", "outn", "foot_n"], ["o1p", "en", "o1n"])
 
     # Input pair in its own well on the tail, common centroid. The outermost columns are o1p
     # drains, so the dummies get their own diffusion rather than sharing it. Every terminal of a
@@ -347,61 +371,76 @@ def ota1(layout):
     gates = ["inp" if side == "A" else "inn" for side in fingers]
     dummy = dict(w=25.0, l=1.0, terms=["tail", "tail"], gates=["tail"], lvt=True)
     islands = [dummy, dict(w=25.0, l=1.0, terms=terms, gates=gates, lvt=True), dummy]
-    _, _, base = mos_row(sheet, x0, base + 0.6, "p", islands, "tail", ["tail", "o1p", "o1n"], ["inp", "inn", "tail"])
+    base = row(base + 0.6, "p", islands, "tail", ["o1n", "tail", "o1p"], ["inp", "tail", "inn"])
 
     # CMFB pair, A BB A in pairs
     terms = ["cm_tail", "cm_dump", "cm_tail", "cm_mirror", "cm_tail", "cm_mirror", "cm_tail", "cm_dump", "cm_tail"]
     gates = ["cmi", "cmi", "vcm", "vcm", "vcm", "vcm", "cmi", "cmi"]
     islands = [dict(w=10.0, l=0.5, terms=terms, gates=gates, lvt=True)]
-    _, _, base = mos_row(sheet, x0, base + 0.6, "p", islands, "cm_tail", ["cm_tail", "cm_dump", "cm_mirror"],
-                         ["cmi", "vcm"])
+    base = row(base + 0.6, "p", islands, "cm_tail", ["cm_dump", "cm_tail", "cm_mirror"], ["cmi", "vcm"])
 
-    # PMOS mirror off ibias
+    # PMOS mirror off ibias, and the clamps
     terms = ["vdd"]
     for drain, count in (("cm_tail", 8), ("nbias", 4), ("ibias", 4), ("nfast", 2), ("tail", 8)):
         terms += [drain, "vdd"] * (count // 2)
-    islands = [dict(w=5.0, l=1.0, terms=terms, gates=["ibias"] * (len(terms) - 1))]
-    _, _, base = mos_row(sheet, x0, base + 0.6, "p", islands, "vdd", ["vdd", "cm_tail", "nbias", "ibias", "nfast", "tail"],
-                         ["ibias"])
+    islands = [dict(w=0.42, l=0.15, terms=["ibias", "vdd", "tail_ctrl"], gates=["en"] * 2),
+               dict(w=5.0, l=1.0, terms=terms, gates=["ibias"] * (len(terms) - 1)),
+               dict(w=0.42, l=0.15, terms=["pout", "vdd", "enb", "vdd"], gates=["en"] * 3)]
+    base = row(base + 0.6, "p", islands, "vdd",
+               ["vdd", "cm_tail", "nbias", "ibias", "nfast", "tail", "tail_ctrl", "pout", "enb"], ["ibias", "en"])
 
-    # output sources A BB A in pairs, CMFB tail part and clamps
-    terms = ["vdd", "pout", "vdd"]
+    # Output sources A BB A in pairs, with the pout diode and the CMFB tail part split over both
+    # ends, so that the outp and outn fingers sit at mirrored places.
+    terms = ["vdd", "pout", "vdd"] + ["tail", "vdd"] * 3
     for side in "ABBA" * 4 + "AB":
         terms += ["outp" if side == "A" else "outn", "vdd"]
-    terms += ["tail", "vdd"] * 6 + ["tail_ctrl", "vdd"]
-    gates = ["pout"] * 38 + ["tail_ctrl"] * 14
-    islands = [dict(w=5.0, l=0.5, terms=terms, gates=gates),
-               dict(w=0.42, l=0.15, terms=["ibias", "vdd", "tail_ctrl"], gates=["en"] * 2),
-               dict(w=0.42, l=0.15, terms=["pout", "vdd", "enb", "vdd"], gates=["en"] * 3)]
-    _, _, base = mos_row(sheet, x0, base + 0.6, "p", islands, "vdd",
-                         ["vdd", "pout", "outp", "outn", "tail", "tail_ctrl", "ibias", "enb"], ["pout", "tail_ctrl", "en"])
+    terms += ["tail", "vdd"] * 3 + ["tail_ctrl", "vdd"]
+    gates = ["pout"] * 2 + ["tail_ctrl"] * 6 + ["pout"] * 36 + ["tail_ctrl"] * 8
+    islands = [dict(w=5.0, l=0.5, terms=terms, gates=gates)]
+    base = row(base + 0.6, "p", islands, "vdd", ["pout", "tail", "tail_ctrl", "outp", "vdd", "outn"],
+               ["pout", "tail_ctrl"])
 
-    # Miller zero and load degeneration resistors, then the CM sense string in four segments a side
-    short = [(5.0, "vss", "vss"), (5.0, "o1p", "zero_p"), (21.9, "degen_p", "vss"),
-             (21.9, "degen_n", "vss"), (5.0, "o1n", "zero_n"), (5.0, "vss", "vss")]
-    right, _, _ = resistor_block(sheet, x0 + 2.0, base + 0.6, short, ["o1p", "o1n", "degen_p", "degen_n", "vss"],
-                                 ["zero_p", "zero_n", "vss"])
+    # CM sense string in four segments a side around the load bias resistor, flanked by the
+    # Miller zero and load degeneration resistors of each side
     segment = 614.0 / 4
-    sense = [(segment, "vss", "vss"), (91.0, "nbias_s", "vss"),
+    sense = [(segment, "vss", "vss"),
              (segment, "outp", "_p1"), (segment, "_p2", "_p1"), (segment, "_p2", "_p3"), (segment, "cms", "_p3"),
+             (91.0, "nbias_s", "vss"),
              (segment, "cms", "_n3"), (segment, "_n2", "_n3"), (segment, "_n2", "_n1"), (segment, "outn", "_n1"),
              (segment, "vss", "vss")]
-    _, _, top = resistor_block(sheet, right + 2.0, base + 0.6, sense, ["outp", "outn", "cms", "nbias_s", "vss"], ["vss"])
+    width = (len(sense) - 1) * 2.0 + 1.0
+    _, _, top = resistor_block(sheet, -width / 2, base + 0.6, sense, ["outp", "cms", "outn", "vss", "nbias_s"],
+                               ["vss"])
+    short = [(5.0, "vss", "vss"), (5.0, "o1p", "zero_p"), (21.9, "degen_p", "vss")]
+    resistor_block(sheet, -width / 2 - 7.0, base + 0.6, short, ["o1p", "degen_p", "vss"], ["zero_p", "vss"])
+    short = [(21.9, "degen_n", "vss"), (5.0, "o1n", "zero_n"), (5.0, "vss", "vss")]
+    resistor_block(sheet, width / 2 + 2.0, base + 0.6, short, ["o1n", "degen_n", "vss"], ["zero_n", "vss"])
 
     # Miller and CM sense capacitors, mirrored
-    band, edge = sheet.stack(["cms", "outn", "outp", "zero_n", "zero_p"], top + 0.6)
+    band, edge = sheet.stack(["zero_p", "outp", "cms", "outn", "zero_n"], top + 0.6)
     y_caps = edge + 2.6
-    caps = [(0.0, 12.1, "outp", "cms"), (14.0, 28.1, "zero_p", "outp"),
-            (45.0, 28.1, "zero_n", "outn"), (76.0, 12.1, "outn", "cms")]
-    for x, size, top_net, bottom_net in caps:
-        mim(sheet, x0 + x, y_caps, size, size, top_net, bottom_net, band)
+    caps = [(-43.55, 12.1, "outp", "cms", False), (-29.55, 28.1, "zero_p", "outp", False),
+            (1.45, 28.1, "zero_n", "outn", True), (31.45, 12.1, "outn", "cms", True)]
+    for x, size, top_net, bottom_net, mirror in caps:
+        mim(sheet, x, y_caps, size, size, top_net, bottom_net, band, mirror=mirror)
     for net, y in band.items():
-        sheet.track(net, y, x0 - 1.0, x0 + 89.0)
+        sheet.track(net, y, -44.55, 44.55)
 
-    # spines and port labels
-    spines(sheet, x0 - 2.0, ["vss", "vdd", "tail", "cm_tail", "ibias", "nbias", "nbias_s", "nfast", "pout", "en",
-                             "enb", "tail_ctrl", "cm_dump", "cm_mirror", "vcm", "cms", "o1p", "o1n", "degen_p",
-                             "degen_n", "zero_p", "zero_n", "outp", "outn"])
+    # Shared nets in a channel on the axis, cms in its middle where it passes between the Miller
+    # capacitors, vss at both edges, then each half's nets at mirrored places outside it. The
+    # tracks of a pair are stacked at different heights, so both columns of a pair are drawn over
+    # the span of the two and keep equal lengths.
+    for pair in (("o1p", "o1n"), ("degen_p", "degen_n"), ("zero_p", "zero_n"), ("outp", "outn")):
+        spans = [sheet.extent(net) for net in pair]
+        for net in pair:
+            sheet.reach[net] = (min(span[0] for span in spans), max(span[1] for span in spans))
+    sheet.column("cms", 0.0)
+    spines(sheet, -1.05, ["vcm", "nbias", "nbias_s", "nfast", "ibias", "cm_tail", "vdd", "vss",
+                          "o1p", "degen_p", "zero_p", "outp"])
+    spines(sheet, 1.05, ["pout", "en", "enb", "tail_ctrl", "cm_dump", "cm_mirror", "tail", "vss",
+                         "o1n", "degen_n", "zero_n", "outn"], direction=1)
+
+    # port labels
     for net in ["vss", "vdd", "en", "vcm", "inp", "inn", "outp", "outn", "cms", "cmi", "ibias"]:
         sheet.port(net)
     return sheet

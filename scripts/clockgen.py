@@ -16,8 +16,10 @@ def pwl_lines(periods, period, jitter, edge, seed, delay):
     for index, time in enumerate(edges(periods, period, jitter, seed)):
         start = delay + time
         low, high = ("0", "{vdd}") if index % 2 == 0 else ("{vdd}", "0")
-        yield f"{start - edge / 2:.6e} {low}"
-        yield f"{start + edge / 2:.6e} {high}"
+        # Twelve digits keep a femtosecond at the 1.6 ms end of the sine record; six kept only a nanosecond
+        # there, which merged the two points of an edge and quantised the clock to 1 ns.
+        yield f"{start - edge / 2:.12e} {low}"
+        yield f"{start + edge / 2:.12e} {high}"
 
 
 def main(argv=None):

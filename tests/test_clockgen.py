@@ -54,3 +54,14 @@ def test_seed_changes_the_draw_and_is_repeatable():
 def test_jitter_too_large_for_the_edge_fails():
     done = generate("--jitter", "50e-12", "--edge", "0.2e-9")
     assert done.returncode != 0 and "clockgen:" in done.stderr
+
+
+def test_edges_keep_their_rise_time_and_jitter_at_the_end_of_a_long_record():
+    text = generate("--periods", "8300").stdout
+    points = [line[2:].split() for line in text.splitlines() if re.match(r"\+ [0-9]", line)][1:]
+    times = np.array([float(time) for time, _ in points]).reshape(-1, 2)
+    late = times[-2000:]
+    assert np.allclose(late[:, 1] - late[:, 0], 0.2e-9, atol=1e-15)
+    nominal = 20e-9 + np.arange(len(times)) * PERIOD / 2
+    error = times.mean(axis=1)[-2000:] - nominal[-2000:]
+    assert np.sqrt(np.mean(error ** 2)) == pytest.approx(20e-12, rel=0.15)

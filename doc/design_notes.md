@@ -256,6 +256,15 @@ schematic run beside it. The wiring also costs phase margin. About 500 fF on eac
 nodes and 220 fF on ota1's outputs take OTA1's common-mode margin at ff from 71.3 deg (schematic without wire
 estimates) to 62.2 deg (extracted), and the differential margin from 81.4 to 73.0 deg (`pm1`, `signoff sim`).
 
+OTA1's two halves were first wired through one channel of met3 columns on the cell's left, with the rows started
+from a common left edge, so the p and n nets had different track lengths and neighbours. Every row is now centred
+on the input pair's axis, the shared nets run in a channel on that axis, and each half's o1, degen, zero and out
+columns sit at mirrored places outside it, drawn over the same span. The n-side capacitors have their tabs
+mirrored too. In the extracted netlist at tt the two nets of each pair now differ by 0.2 to 3.4 fF of total
+capacitance, against 1.2 to 8.4 fF before, and ota1 shrank from 43,739 to 31,645 um2 because the channel now
+sits over the rows (`signoff run signoff/core.toml`). What is left on o1 is coupling to tail inside the input
+pair, where the outermost o1p drains sit next to the tail dummies.
+
 ## Noise listing with nan entries
 
 At ff, 1.9 V, -40 C with high passives, ngspice printed nan for the channel noise (`.id`) of OTA1's foot switches
@@ -331,18 +340,22 @@ found in the noise is left out and said so.
 
 ## Transistor modulator on a sine
 
-`make sine` on commit 9d69a64 ran the transistor modulator at tt with a -6 dBFS sine over 8,192 clocks (3944 s of
-CPU). Its spectrum has a white in-band floor near -50 dBFS a bin and reads 34.6 dB SNDR, against 79.9 dB for the
-model on the same record with its noise off. The record also holds 21 decisions that reached half supply later
-than 30 ns after the clock edge, and 8 that were still between levels at the falling edge. A StrongARM that
-regenerates in about a nanosecond can't take 100 ns, and the comparator bench showed that a step longer than the
-regeneration time flips or stalls small decisions, so the likely cause is the modulator rig's 10 ns step limit and
-loose tolerances, chosen for the 256-clock density window. A wrong bit is white error that the loop does not shape,
-and a few hundred of them in 8,192 clocks would give this floor. The nine CI `mod` records agree: 23 of 2421
-decisions there differ from the sign of x2 interpolated at the edge. This is not yet shown. The next step is a rerun
-with 100 ps steps for 10 ns after each rising edge, which costs several hours of CPU for this record. spectrum.py's
-wave mode now names a late decision and counts it by half supply, as a decimator flop most likely would, where it
-used to fail the record.
+`make sine` on commit 9d69a64 ran the transistor modulator at tt with a -6 dBFS sine over 8,192 clocks and read
+34.6 dB SNDR, with a white in-band floor near -50 dBFS a bin, against 79.9 dB for the model on the same record.
+The fault was in the bench clock. scripts/clockgen.py wrote each edge time with six significant digits, which is
+1 ns of resolution beyond 1 ms, so in the later part of the record the two points of each 200 ps edge fell on the
+same time or 1 ns apart, and every edge moved by up to 0.5 ns in a pattern set by the rounding. The short CI
+clock (64 us, 10 ps resolution) hid it. The generator now writes twelve digits, and a test checks the rise time
+and the jitter of the last 2,000 edges of a long record.
+
+With the mended clock (a run on the tree of 2b69909 with the clock fix, before the layout and rig changes of the
+same commit as this note), the transistors read 77.4 dB and the quiet model 78.5 dB. The transistor record's
+in-band noise is 4.9 dB above the quiet model's and its second and third harmonics are 2 to 4 dB below the
+model's, near the floor. Four comparator decisions in that record took 5 to 35 ns, none of them as long as the
+half period, against about 2.2 ns for a typical one. They stall near the latch's balance point while the step
+grows to the 10 ns limit, because the truncation error does not see a decision of a few microvolts. The rig now
+places breakpoints every 2 ns over the first 10 ns of each period (about 1.2 times the CPU of a mod run), and
+`make sine` is rerun on the final tree, whose record is doc/sine_compare.md.
 
 ## CI run time with the model
 
@@ -350,3 +363,15 @@ The pinned CI run of 9d69a64 took 4509 s of CPU, 12.1 mod-units. The nine agreem
 it in the block decks, and the flow 256 s. A lighter floorplan for the flow (40 % utilisation, density 0.6, placement
 neither timing- nor routability-driven) took it to 176 s with 8.665 ns of setup and 0.175 ns of hold slack and
 26,876 um2 of core, but came after the timed run and was not taken.
+
+The modulator rig now selects KLU in place of Sparse 1.3. Side by side, each run pinned to its own CPU, a mod run
+took 0.78 to 0.80 of its CPU time (111.4 s against 140.0 s at tt and +0.5), and every figure that mod prints
+agreed to five digits at tt (-0.5, 0, +0.5), ss (+0.5) and ff (-0.5). The comparator, DAC driver and bias
+start-up benches gained 7 to 16 % from KLU and were left on Sparse, because the comparator bench's small decisions
+are sensitive to any change in the step history. Switching off timing- and routability-driven placement in the
+flow gave nothing: 206 s of CPU against 193 s for the stock settings, run one after the other on this machine.
+
+The rig's breakpoints (every 2 ns over the first 10 ns of each period) took a mod run to 1.17 to 1.27 of its CPU
+time with KLU alone, side by side at tt (0), ss (+0.5) and ff (-0.5), and the corrected estimate moved by at most
+1.3e-4 of full scale, towards the input in each case. A 1 ns step limit over the whole run took 2.3 times the
+CPU, and 1 ns breakpoints 1.30 times.
