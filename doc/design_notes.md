@@ -353,9 +353,10 @@ same commit as this note), the transistors read 77.4 dB and the quiet model 78.5
 in-band noise is 4.9 dB above the quiet model's and its second and third harmonics are 2 to 4 dB below the
 model's, near the floor. Four comparator decisions in that record took 5 to 35 ns, none of them as long as the
 half period, against about 2.2 ns for a typical one. They stall near the latch's balance point while the step
-grows to the 10 ns limit, because the truncation error does not see a decision of a few microvolts. The rig now
-places breakpoints every 2 ns over the first 10 ns of each period (about 1.2 times the CPU of a mod run), and
-`make sine` is rerun on the final tree, whose record is doc/sine_compare.md.
+grows to the 10 ns limit, because the truncation error does not see a decision of a few microvolts. The DAC pulse
+is timed by the clock, so a late decision changes nothing until it reaches the falling edge, where q is read. The
+sine deck now places breakpoints every 2 ns over the first 10 ns of each period, and `make sine` was rerun on the
+final layout, whose record is doc/sine_compare.md.
 
 ## CI run time with the model
 
@@ -371,7 +372,10 @@ start-up benches gained 7 to 16 % from KLU and were left on Sparse, because the 
 are sensitive to any change in the step history. Switching off timing- and routability-driven placement in the
 flow gave nothing: 206 s of CPU against 193 s for the stock settings, run one after the other on this machine.
 
-The rig's breakpoints (every 2 ns over the first 10 ns of each period) took a mod run to 1.17 to 1.27 of its CPU
-time with KLU alone, side by side at tt (0), ss (+0.5) and ff (-0.5), and the corrected estimate moved by at most
-1.3e-4 of full scale, towards the input in each case. A 1 ns step limit over the whole run took 2.3 times the
-CPU, and 1 ns breakpoints 1.30 times.
+The same breakpoints in the modulator rig took a mod run to 1.17 to 1.27 of its CPU time with KLU alone, side by
+side at tt (0), ss (+0.5) and ff (-0.5), and moved the corrected estimate by at most 1.3e-4 of full scale. A 1 ns
+step limit over the whole run took 2.3 times the CPU, and 1 ns breakpoints 1.30 times. With them in the rig the
+pinned CI run of 76d24a8 took 3715 s of CPU against 301.3 s for a180eb7's tt mod run side by side, 12.3
+mod-units, so KLU's gain was spent. The breakpoints now stay in the sine deck only. In the 256-clock density
+windows a stall shows only when it reaches the falling edge, which one run of the tt mod at input 0 on the
+mirrored layout did (one count, 0.0078, before the clock file and solver changed), against a 0.02 limit.
