@@ -30,7 +30,7 @@ datasheet, under doc/.
 
 ## Results
 
-Every figure below comes from the CI run on a clean clone of commit 9d69a64 on 2026-12-23 (`.ci/run` with an empty
+Every figure below comes from the CI run on a clean clone of commit 25985d1 on 2026-12-23 (`.ci/run` with an empty
 HOME, pinned to two CPUs, which ran `signoff run` on signoff/core.toml, signoff/crossing.toml and
 signoff/hursd2.toml). All three ended in SIGNOFF PASS. OTA1 and rnet1 are simulated from the netlist that signoff
 extracts from their layout (capacitance only), and every other block from its schematic with junction areas and
@@ -40,60 +40,67 @@ every row at every corner.
 
 | Figure | Limit | Value (worst corner) | Source | Run |
 |---|---|---|---|---|
-| Density error at -0.5, 0 and +0.5 of full scale, tt / every corner | ≤ 0.02 | 0 / 0.0078 | extracted core | CI, `mod` |
+| Density error at -0.5, 0 and +0.5 of full scale, tt / every corner | ≤ 0.02 | 0 / 0 | extracted core | CI, `mod` |
 | Wake-up time | ≤ 2 us | 0.56 us (ss) | extracted core | CI, `mod` |
 | Active power at tt, 1.8 V, 27 C | ≤ 1.0 mW | 0.519 mW | extracted core | CI, `mod` |
-| Power-down current at ff, 1.9 V, 85 C | ≤ 5 uA (stretch 1 uA) | 0.040 uA | extracted core | CI, `pd` |
-| OTA1 phase margin, differential / common mode | ≥ 55 deg | 73.0 / 62.2 deg (ff) | extracted core | CI, `pm1` |
+| Power-down current at ff, 1.9 V, 85 C | ≤ 5 uA (stretch 1 uA) | 0.041 uA | extracted core | CI, `pd` |
+| OTA1 phase margin, differential / common mode | ≥ 55 deg | 75.4 / 61.2 deg (ff) | extracted core | CI, `pm1` |
 | OTA2 phase margin, differential / common mode | ≥ 55 deg | 78.7 / 76.6 deg (ff) | schematic | CI, `pm2` |
-| Bias start-up error | ≤ 1 % | 0.018 % (tt) | extracted core | CI, `bias_start` |
-| OTA1 input offset, 3 sigma of 50 samples | ≤ 9 mV | 2.46 mV | extracted core, mismatch | CI, `offset1` |
-| SNDR at -6 dBFS with 20 ps jitter, noise from .noise | ≥ 74 dB | 78.0 dB (ss) | model | CI, `model` |
-| Dynamic range (stretch) | ≥ 80 dB | 85.4 dB (tt) | model | CI, `model` |
-| Model against transistors, density gap | ≤ 0.02 | 0.0156 (ff, input 0) | model and extracted core | CI, `agree` |
+| Bias start-up error | ≤ 1 % | 0.030 % (ff) | extracted core | CI, `bias_start` |
+| OTA1 input offset, 3 sigma of 50 samples | ≤ 9 mV | 2.80 mV | extracted core, mismatch | CI, `offset1` |
+| SNDR at -6 dBFS with 20 ps jitter, noise from .noise | ≥ 74 dB | 77.4 dB (ff) | model | CI, `model` |
+| Dynamic range (stretch) | ≥ 80 dB | 85.0 dB (tt) | model | CI, `model` |
+| Model against transistors, density gap | ≤ 0.02 | 0.0078 (tt, ss, ff) | model and extracted core | CI, `agree` |
 | Decimator bench failures / words compared | 0 / ≥ 100 | 0 / 149 | logic simulation | CI, `decim` |
 | Decimator reset test, unknown output bits | 0 | 0 | logic simulation | CI, `decim_reset` |
 | Decimator setup / hold slack, slow and fast, 5 % derate | ≥ 0 ns | 7.758 / 0.180 ns | routed layout | CI, `decim_flow` |
 | Decimator routing and antenna violations | 0 | 0 | routed layout | CI, `decim_flow` |
 
-The model's differential swings at the decisions, from the same SNDR records, peak at 0.81 V on x1 and 0.78 V on
+The model's differential swings at the decisions, from the same SNDR records, peak at 0.80 V on x1 and 0.77 V on
 x2 at ff (0.55 and 0.34 V at tt). The technique check (`make technique`, in CI) ran the model with ideal parameters
 against the loop with NTF (1 - z^-1)^2 for 10,000 clocks at 0.0137, 0.4321 and -0.618 of full scale: no bit
 differed, 24 to 40 ties were resolved alike, the states agreed within 1.4e-10 of full scale over each 1,000-clock
 segment, and no bit moved when the decision delay grew to 0.2 T and 0.4 T. One model record of 65,536 clocks takes
-3.6 s of CPU in Verilator, and a whole `model` bench, block simulations included, about 33 s a corner.
+3.6 s of CPU in Verilator, and a whole `model` bench, block simulations included, about 30 s a corner.
 
 The project's own rows (comparator, DAC driver, noise, common mode, input current in power-down, the hot and cold
 crossings and the drawn core) all met their limits in the same run and are listed in the datasheet.
 
-Outside CI, `make sine` on commit 9d69a64 ran the transistor modulator (drawn core included) at tt with a -6 dBFS
-sine over 8,192 clocks, in 3944 s of CPU. It read 34.6 dB SNDR with a white in-band floor, against 79.9 dB for the
-model on the same record with its noise off. This gap is on the pending list: 21 decisions in the record came
-later than 30 ns, which points at the rig's 10 ns step limit rather than the circuit (doc/design_notes.md).
+Outside CI, `make sine` on commit 25985d1 ran the transistor modulator (drawn core extracted) at tt with a -6 dBFS
+sine over 8,192 clocks, in 3521 s of CPU, beside the model with its noise off on the same record.
+
+| Figure | Transistors | Model |
+|---|---|---|
+| SNDR | 77.6 dB | 78.5 dB |
+| In-band noise | -85.8 dBFS | -88.1 dBFS |
+| Second / third harmonic | -85.7 / -89.0 dBc | -90.3 / -92.5 dBc |
+
+The SNDR agrees within 0.9 dB and the model shows both harmonics, but it places them 3.5 to 4.5 dB below the
+transistors'. That difference has not been traced (doc/design_notes.md).
 
 ### Run time
 
-The CI run above took 2312 s of wall time pinned to two CPUs (`taskset -c 0,1`) and 4509 s of CPU. A mod-unit,
-one tt `mod` run of commit a180eb7, took 371.9 s side by side under CI-like load on this machine and 323 s idle,
-so the run is 12.1 mod-units (14.0 against the idle figure), over the 12 allowed, and it is on the pending list.
-The seconds below are each bench's runs added up, from the start and end times of their run folders. Each run has
-one thread and a CPU of its own, so they stand for CPU seconds.
+The CI run above took 1738 s of wall time pinned to two CPUs (`taskset -c 0,1`) and 3361 s of CPU. A mod-unit,
+one tt `mod` run of commit a180eb7, took 306.3 and 306.9 s side by side, pinned to a third CPU during that run, so
+the run is 10.96 mod-units, under the 12 allowed. The seconds below are each bench's runs added up, from the
+start and end times of their run folders. Each run has one thread and a CPU of its own, so they stand for CPU
+seconds.
 
-| Bench | Runs | CPU s | mod-units (371.9 s) |
+| Bench | Runs | CPU s | mod-units (306.6 s) |
 |---|---|---|---|
-| `agree` | 9 | 1617 | 4.35 |
-| `mod` | 9 | 1431 | 3.85 |
-| `comp` (hursd2 and crossing) | 7 | 303 | 0.81 |
-| `decim_flow` (two threads) | 1 | 256 | 0.69 |
-| `dacdrv` (hursd2 and crossing) | 7 | 148 | 0.40 |
-| `bias_start` (hursd2 and crossing) | 7 | 123 | 0.33 |
-| planted faults (`ota1_bias_tenth`, `bias_keeper_short`, `decim_rising_edge`, the layout fault) | 4 | 194 | 0.52 |
-| `model` | 3 | 100 | 0.27 |
-| `pd` | 3 | 92 | 0.25 |
-| `offset1` | 50 | 64 | 0.17 |
-| `pm1`, `pm2`, `noise1` (hursd2 and crossing) | 21 | 80 | 0.22 |
-| `decim`, `decim_reset`, core.toml benches | 8 | 22 | 0.06 |
-| the rest (apt, Python environment, pytest, Verilator builds, DRC, LVS, extraction) | | 79 | 0.21 |
+| `agree` | 9 | 1095 | 3.57 |
+| `mod` | 9 | 966 | 3.15 |
+| `comp` (hursd2 and crossing) | 7 | 283 | 0.92 |
+| `decim_flow` (two threads) | 1 | 231 | 0.75 |
+| planted faults (`ota1_bias_tenth`, `bias_keeper_short`, `decim_rising_edge`, the layout fault) | 4 | 161 | 0.53 |
+| `dacdrv` (hursd2 and crossing) | 7 | 136 | 0.44 |
+| `bias_start` (hursd2 and crossing) | 7 | 112 | 0.37 |
+| `model` | 3 | 88 | 0.29 |
+| `pd` | 3 | 58 | 0.19 |
+| `offset1` | 50 | 52 | 0.17 |
+| `pm1`, `pm2`, `noise1` (hursd2 and crossing) | 21 | 75 | 0.24 |
+| `decim`, `decim_reset`, core.toml benches | 8 | 21 | 0.07 |
+| the rest (apt, Python environment, pytest, Verilator builds, DRC, LVS, extraction) | | 83 | 0.27 |
 
 ## Getting started
 

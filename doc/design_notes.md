@@ -358,6 +358,12 @@ is timed by the clock, so a late decision changes nothing until it reaches the f
 sine deck now places breakpoints every 2 ns over the first 10 ns of each period, and `make sine` was rerun on the
 final layout, whose record is doc/sine_compare.md.
 
+That run (started on 76d24a8, whose sine netlist is the same as 25985d1's, where the record names it) took 3521 s
+of CPU. Its slowest decision took 2.9 ns, the SNDR read 77.6 dB against 78.5 dB for the quiet model, and the
+in-band noise -85.8 dBFS against -88.1 dBFS. Both harmonics show in the model, but 4.5 dB (second) and 3.5 dB
+(third) below the transistors' -85.7 and -89.0 dBc. The SNDR gap is inside the 3 dB allowed and no harmonic is
+missing, but the cause of the harmonics' gap has not been traced.
+
 ## CI run time with the model
 
 The pinned CI run of 9d69a64 took 4509 s of CPU, 12.1 mod-units. The nine agreement runs take 180 s each, 21 s of
@@ -379,3 +385,8 @@ pinned CI run of 76d24a8 took 3715 s of CPU against 301.3 s for a180eb7's tt mod
 mod-units, so KLU's gain was spent. The breakpoints now stay in the sine deck only. In the 256-clock density
 windows a stall shows only when it reaches the falling edge, which one run of the tt mod at input 0 on the
 mirrored layout did (one count, 0.0078, before the clock file and solver changed), against a 0.02 limit.
+
+The pinned CI run of 25985d1, without the breakpoints in the rig, took 1738 s of wall time and 3361 s of CPU,
+against 306.3 and 306.9 s for a180eb7's tt mod run side by side on a third CPU, 10.96 mod-units. The same
+machine ran that reference in 371.9 s beside the CI run of 9d69a64 and in 301 s beside that of 76d24a8, so a
+run time means something only as a ratio to a reference run beside it.
