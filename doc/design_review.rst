@@ -164,9 +164,9 @@ core. T1, T5 and T6 were closed with the model and the decimator.
      - A tt ``mod`` run cost 13 CPU-minutes on one machine. Twelve of them plus nine agreement runs come to
        107 minutes on 2 cores before the model, the flow and the extraction.
      - serious
-     - CI is counted in mod-units (one tt ``mod`` run of a180eb7 on the machine at hand). The run length, step
-       limit and tolerance of ``mod`` were cut without touching the circuit, and the change is judged on the
-       corrected input estimate. CI is timed once pinned to two CPUs. The agreement runs start at their one
+     - CI is counted in mod-units (one tt ``mod`` run of a180eb7 on the machine at hand, run beside the CI).
+       The run length, step limit and tolerance of ``mod`` were cut and its rig moved to the KLU solver,
+       without touching the circuit, and each change is judged on the corrected input estimate. CI is timed once pinned to two CPUs. The agreement runs start at their one
        wake, the dynamic-range sweep uses 16,384-clock records, and the model's block simulations are short
        decks of about 20 s a corner.
      - CPU seconds per bench and the pinned wall time in the README
