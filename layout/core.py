@@ -130,6 +130,11 @@ def contact_column(sheet, x, y1, y2):
     return y0 - 0.06, top + 0.06
 
 
+def island_width(island):
+    """Diffusion width of one island of fingers."""
+    return len(island["gates"]) * (island["l"] + 0.29) + 0.29
+
+
 def mos_row(sheet, x0, base, kind, islands, bulk, sd_nets, gate_nets, gap=0.8):
     """A row of MOS islands in one tap ring, gates contacted above the diffusion.
 
@@ -146,7 +151,7 @@ def mos_row(sheet, x0, base, kind, islands, bulk, sd_nets, gate_nets, gap=0.8):
         terms, gates = island["terms"], island["gates"]
         assert len(terms) == len(gates) + 1
         pitch = l + 0.29
-        width = len(gates) * pitch + 0.29
+        width = island_width(island)
         sheet.box("diff", x, y0, x + width, y0 + w)
         top = y0 + w
         tops.append(top)
@@ -312,7 +317,7 @@ def spines(sheet, x, nets, direction=-1):
 
 def row_width(islands, gap=0.8):
     """Width of a mos_row's diffusion, from its first island's left edge to its last one's right edge."""
-    return sum(len(island["gates"]) * (island["l"] + 0.29) + 0.29 for island in islands) + gap * (len(islands) - 1)
+    return sum(island_width(island) for island in islands) + gap * (len(islands) - 1)
 
 
 def ota1(layout):

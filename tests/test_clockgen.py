@@ -16,11 +16,17 @@ def generate(*args):
     return done
 
 
-def edges(text):
-    """Middle of each edge, and the level each edge ends at."""
+def edge_points(text):
+    """Start and end time of each edge, and the level each edge ends at."""
     points = [line[2:].split() for line in text.splitlines() if re.match(r"\+ [0-9]", line)][1:]
     times = np.array([float(time) for time, _ in points]).reshape(-1, 2)
-    return times.mean(axis=1), [level for _, level in points[1::2]]
+    return times, [level for _, level in points[1::2]]
+
+
+def edges(text):
+    """Middle of each edge, and the level each edge ends at."""
+    times, levels = edge_points(text)
+    return times.mean(axis=1), levels
 
 
 def test_committed_file_is_the_generators_output():
@@ -57,9 +63,7 @@ def test_jitter_too_large_for_the_edge_fails():
 
 
 def test_edges_keep_their_rise_time_and_jitter_at_the_end_of_a_long_record():
-    text = generate("--periods", "8300").stdout
-    points = [line[2:].split() for line in text.splitlines() if re.match(r"\+ [0-9]", line)][1:]
-    times = np.array([float(time) for time, _ in points]).reshape(-1, 2)
+    times, _ = edge_points(generate("--periods", "8300").stdout)
     late = times[-2000:]
     assert np.allclose(late[:, 1] - late[:, 0], 0.2e-9, atol=1e-15)
     nominal = 20e-9 + np.arange(len(times)) * PERIOD / 2

@@ -265,6 +265,23 @@ capacitance, against 1.2 to 8.4 fF before, and ota1 shrank from 43,739 to 31,645
 sits over the rows (`signoff run signoff/core.toml`). What is left on o1 is coupling to tail inside the input
 pair, where the outermost o1p drains sit next to the tail dummies.
 
+Figures that moved between the CI runs of 9d69a64 and 25985d1 on this machine, where the mirrored layout, the
+bench clock written to a femtosecond and KLU on the modulator rig came in together:
+
+| Figure | 9d69a64 | 25985d1 |
+|---|---|---|
+| Density error, worst corner | 0.0078 (ss, +0.5) | 0 |
+| Model against transistors, density gap | 0.0156 (ff, 0) | 0.0078 |
+| OTA1 phase margin at ff, differential / common mode | 72.99 / 62.18 deg | 75.37 / 61.16 deg |
+| OTA1 offset, 3 sigma of 50 samples | -2.46 mV | -2.80 mV |
+| Model SNDR at tt / ss / ff | 78.5 / 78.0 / 78.3 dB | 77.8 / 78.4 / 77.4 dB |
+| Model dynamic range at tt | 85.4 dB | 85.0 dB |
+
+The model's block decks see only the layout of these three changes, so the SNDR moves come from the extracted
+OTA1 and were not traced further. The offset samples are dealt again because the extracted devices come in a new
+order. The density rows moved by one count, which is the clock and solver moving the loop's state when the window
+opens (see the modulator run time notes).
+
 ## Noise listing with nan entries
 
 At ff, 1.9 V, -40 C with high passives, ngspice printed nan for the channel noise (`.id`) of OTA1's foot switches
