@@ -16,18 +16,18 @@ export PATH   := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 corner_flags = $(if $(CORNER),--corner $(CORNER)) $(if $(VDD),--at vdd=$(VDD)) $(if $(T),--at temp=$(T))
 
-.PHONY: typ corners crossings core gds decim flow test unit signoff datasheet python clock clean
+.PHONY: typ corners crossings core gds decim flow test unit signoff datasheet python clock clean model model-bench model-fresh technique sine
 
-typ: gds
+typ: gds model-bench
 	signoff sim $(CONFIG) mod --corner tt -j $(JOBS) --out build/typ
 	@cat build/typ/spec/table.md
 
-corners: gds
+corners: gds model-bench
 	signoff sim $(CONFIG) mod $(if $(strip $(corner_flags)),$(corner_flags),--corner ss,ff,tt) -j $(JOBS) --out build/corners
 	signoff sim $(CONFIG) offset1 --corner tt --samples 50 -j $(JOBS) --out build/corners-offset
 	signoff sim $(CONFIG) mod --corner tt --at vin_fs=0 --samples 8 -j $(JOBS) --out build/corners-mismatch
 	@cat build/corners/spec/table.md build/corners-offset/spec/table.md
-	python3 scripts/mismatch_spread.py input_estimate build/corners-mismatch/spec/mod/tt_vin_fs_0.0_sample_*/post.log \
+	python3 scripts/mismatch_spread.py input_estimate build/corners-mismatch/spec/mod/tt_vin_fs_0.0_sample_*/run.log \
 		--count 8 --scale 800 --unit mV
 
 # Each block's short bench, and mod at +-0.5 of full scale, at the four crossings of the ranges
@@ -35,7 +35,7 @@ corners: gds
 CROSSINGS       := ff_hot_lowvdd,ss_hot,ss_cold_fastrc,ff_cold_slowrc
 CROSSING_BENCHES := bias_start pm1 pm2 dacdrv comp noise1
 
-crossings: gds
+crossings: gds model-bench
 	@status=0; \
 	for bench in $(CROSSING_BENCHES); do \
 	  signoff sim benches/crossings.toml $$bench --corner $(CROSSINGS) -j $(JOBS) --out build/crossings/$$bench \
@@ -49,7 +49,7 @@ crossings: gds
 gds: $(PYTHON_READY)
 	python3 layout/core.py
 
-core: gds
+core: gds model-bench
 	signoff run signoff/core.toml -j $(JOBS)
 	signoff sim $(CONFIG) pm1 --corner tt,ss,ff -j $(JOBS) --out build/core-pm1
 	signoff sim $(CONFIG) mod --corner tt --at vin_fs=0.5 -j $(JOBS) --out build/core-mod
@@ -68,22 +68,30 @@ decim:
 	exit $$status
 
 # Real-number model: the technique check first, then the model bench at one corner and its plots
-# Verilator's C++ is built at -O2 in its own folder, without -march=native.
-VERILATOR := verilator --binary --timing -Wno-fatal -Wno-lint -Wno-style -MAKEFLAGS "OPT_FAST=-O2"
+# Verilator's C++ is built at -O2 in its own folder, without -march=native, and its default warnings
+# are fatal. -Mdir makes only the last folder of its path, so make creates the ones above it.
+VERILATOR := verilator --binary --timing -MAKEFLAGS "OPT_FAST=-O2"
+MODEL_BUILD ?= build/model
 MODEL_CORNER = $(if $(CORNER),$(CORNER),tt)
 
-build/model/bench/mod2_bench: model/mod2_model.sv model/mod2_bench.sv
-	$(VERILATOR) --top mod2_bench -Mdir build/model/bench -o mod2_bench model/mod2_model.sv model/mod2_bench.sv > build/model-bench.log 2>&1 || { tail -20 build/model-bench.log; exit 1; }
+$(MODEL_BUILD)/bench/mod2_bench: model/mod2_model.sv model/mod2_bench.sv
+	@mkdir -p $(MODEL_BUILD)
+	$(VERILATOR) --top mod2_bench -Mdir $(MODEL_BUILD)/bench -o mod2_bench model/mod2_model.sv model/mod2_bench.sv > $(MODEL_BUILD)/bench-build.log 2>&1 || { tail -20 $(MODEL_BUILD)/bench-build.log; exit 1; }
 
-build/model/technique/technique: model/mod2_model.sv model/technique_tb.sv
-	@mkdir -p build/model
-	$(VERILATOR) --top technique_tb -Mdir build/model/technique -o technique model/mod2_model.sv model/technique_tb.sv > build/model-technique.log 2>&1 || { tail -20 build/model-technique.log; exit 1; }
+$(MODEL_BUILD)/technique/technique: model/mod2_model.sv model/technique_tb.sv
+	@mkdir -p $(MODEL_BUILD)
+	$(VERILATOR) --top technique_tb -Mdir $(MODEL_BUILD)/technique -o technique model/mod2_model.sv model/technique_tb.sv > $(MODEL_BUILD)/technique-build.log 2>&1 || { tail -20 $(MODEL_BUILD)/technique-build.log; exit 1; }
 
-model-bench: build/model/bench/mod2_bench
+model-bench: $(MODEL_BUILD)/bench/mod2_bench
 
-technique: build/model/technique/technique
-	build/model/technique/technique +model_params=model/ideal.params | tee build/model/technique.log | grep -v '^-'
-	@grep -q '^technique_failures = 0$$' build/model/technique.log
+technique: $(MODEL_BUILD)/technique/technique
+	$(MODEL_BUILD)/technique/technique +model_params=model/ideal.params | tee $(MODEL_BUILD)/technique.log | grep -v '^-'
+	@grep -q '^technique_failures = 0$$' $(MODEL_BUILD)/technique.log
+
+# The model bench built into an empty folder, as on a fresh clone, where nothing else made its parents
+model-fresh:
+	rm -rf build/fresh
+	$(MAKE) --no-print-directory model-bench MODEL_BUILD=build/fresh/model
 
 model: technique model-bench gds
 	signoff sim $(CONFIG) model --corner $(MODEL_CORNER) -j $(JOBS) --out build/model-run
@@ -106,7 +114,7 @@ build/sine/clk_8300.inc: scripts/clockgen.py
 flow:
 	python3 flow/run.py
 
-test: unit technique signoff
+test: unit model-fresh technique signoff
 
 unit: $(PYTHON_READY)
 	python3 -m pytest -q tests

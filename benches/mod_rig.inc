@@ -1,4 +1,4 @@
-* Modulator rig shared by the mod, pd, agree and sine benches: supply, references and the modulator.
+* Modulator rig shared by the mod, pd and sine benches: supply, references and the modulator.
 * The deck drives inp_src, inn_src, clk_src and en_src.
 
 * mod and pd run at reltol=1e-3, against 1e-4 for the other benches. This line comes after the

@@ -44,12 +44,16 @@ module mod2_bench;
     if (!$value$plusargs("wake_ns=%f", wake_ns)) wake_ns = 101;
     if (!$value$plusargs("window_ns=%f", window_ns)) window_ns = 4000;
     if (!$value$plusargs("clock_seed=%d", seed)) seed = 5120;
+    if (wake_ns <= 0 || window_ns <= 0) $fatal(1, "mod2_bench: +wake_ns and +window_ns must be positive");
     state = 64'(seed) * 64'h9E3779B97F4A7C15 + 1;
     frequency = sine_bin / (clocks * PERIOD * 1e-9);
   end
 
   // clock, first rising edge at 20 ns, every edge moved by its own draw of the jitter
   // The input is updated just ahead of each edge, so the model reads it at the edge.
+  // Every delay in this bench is computed from the settings, so Verilator can't tell that none is
+  // zero, and its ZERODLY warning is off for this block and the next.
+  /* verilator lint_off ZERODLY */
   initial begin
     real next, edge_time, target;
     next = 20;
@@ -69,10 +73,13 @@ module mod2_bench;
   // one wake, then the record from the first falling edge after the window opens
   initial begin
     int fd, taken;
-    real x1_peak = 0, x2_peak = 0;
+    real x1_peak, x2_peak;
+    x1_peak = 0;
+    x2_peak = 0;
     #(wake_ns);
     en = 1;
     #(window_ns);
+    /* verilator lint_on ZERODLY */
     fd = $fopen(bits_path, "w");
     if (fd == 0) $fatal(1, "mod2_bench: can't write %s", bits_path);
     taken = 0;

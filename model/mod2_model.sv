@@ -63,7 +63,7 @@ module mod2_model (
     if (!$value$plusargs("model_params=%s", path)) $fatal(1, "mod2_model: no +model_params=FILE");
     fd = $fopen(path, "r");
     if (fd == 0) $fatal(1, "mod2_model: can't open %s", path);
-    while ($fgets(line, fd)) begin
+    while ($fgets(line, fd) != 0) begin
       real values [$];
       name = "";
       position = 0;
@@ -115,6 +115,8 @@ module mod2_model (
     dac_width_q0 = get("dac_width_error_q0_ns") * 1e-9;
     comp_offset  = get("comp_offset_v");
     comp_delay   = get("comp_delay_ns");
+    if (comp_delay < 0 || dac_delay < 0 || dac_delay + dac_width_q1 < 0 || dac_delay + dac_width_q0 < 0)
+      $fatal(1, "mod2_model: a comparator or DAC delay is negative");
 
     noise_on = !$test$plusargs("model_quiet");
     if (!$value$plusargs("model_seed=%d", seed)) seed = 64'd5120;
@@ -255,30 +257,26 @@ module mod2_model (
     dac = 0;
     released = 0;
     rising_edges = 0;
-    q = 0;
-    ready = 0;
     ties = 0;
     last_fs = 0;
     p_last = 0;
     n_last = 0;
   end
 
-  // power-down: integrators shorted, latches cleared, DACs parked
-  always @(negedge en) begin
-    advance();
-    released = 0;
-    rising_edges = 0;
-    x = '{0, 0};
-    vs = '{0, 0};
-    carry = '{0, 0};
-    dac = 0;
-    q <= 0;
-    ready <= 0;
-  end
-
-  // rising edge: decision, and the end of the pulse after the driver's edge delay
-  always @(posedge clk) begin
-    if (en) begin
+  // Power-down and the rising edge share one process, so that q and ready have one driver each.
+  // While en is low every rising edge repeats the power-down state, which advance() leaves alone.
+  always @(posedge clk or negedge en) begin
+    if (!en) begin
+      advance();
+      released = 0;
+      rising_edges = 0;
+      x = '{0, 0};
+      vs = '{0, 0};
+      carry = '{0, 0};
+      dac = 0;
+      q <= 0;
+      ready <= 0;
+    end else begin
       bit decision;
       advance();
       if (!released) begin
@@ -290,13 +288,21 @@ module mod2_model (
       end
       x_edge = x;
       decision = decide();
+
+      // decision delay, and the end of the pulse after the driver's edge delay
+      // The ZERODLY waivers below: both delays come from the parameters and are zero in the
+      // technique check's ideal loop, where a zero delay only lets the edge's own process finish first.
       fork
         begin
+          /* verilator lint_off ZERODLY */
           #(comp_delay * 1e6);
+          /* verilator lint_on ZERODLY */
           if (en) q = decision;
         end
         begin
+          /* verilator lint_off ZERODLY */
           #((dac_delay + (pulse_q ? dac_width_q1 : dac_width_q0)) * 1e15);
+          /* verilator lint_on ZERODLY */
           advance();
           dac = 0;
         end
@@ -312,7 +318,9 @@ module mod2_model (
       advance();
       fork
         begin
+          /* verilator lint_off ZERODLY */
           #(dac_delay * 1e15);
+          /* verilator lint_on ZERODLY */
           if (en) begin
             advance();
             pulse_q = level;

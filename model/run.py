@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Command benches of the model: its SNDR and dynamic range, and its density against the transistors."""
+"""Command benches: the model's SNDR and dynamic range, and the modulator on transistors beside the model."""
 import argparse
 import os
 import subprocess
@@ -96,36 +96,38 @@ def sndr(folder):
         print(done.stdout.strip())
 
 
-def agree(folder, vin_fs):
-    extract.run(folder)
-    params = Path(folder) / "model.params"
+def mod(folder, vin_fs):
+    """The modulator on transistors, its figures, then the model over the same window after the same wake."""
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
 
-    # transistors: the mod rig, one wake from power-down
-    deck = (ROOT / "benches" / "agree.sp").read_text().replace(".include ", f".include {ROOT}/benches/")
-    deck = deck.replace(".param vin_fs=0", f".param vin_fs={vin_fs}")
+    # transistors: first wake, power-down, the measured wake and the density window
+    deck = (ROOT / "benches" / "mod.sp").read_text().replace(".include ", f".include {ROOT}/benches/")
+    if ".param vin_fs=0\n" not in deck:
+        raise RunError("benches/mod.sp has no line '.param vin_fs=0' to set the input on")
+    deck = deck.replace(".param vin_fs=0\n", f".param vin_fs={vin_fs}\n")
     lines = deck.split("\n")
     deck = "\n".join([lines[0], f".include {header}", f".include {netlist}"] + lines[1:])
-    extract.run_deck(deck, "agree.sp", folder)
-    data = mod_figures.read_wrdata(Path(folder) / "agree.dat")
-    supply = float(np.median(mod_figures.column(data, "v(vdd)")))
-    wake = mod_figures.measured_wake(data, supply)
-    transistors, window = mod_figures.density(data, supply, wake)
+    extract.run_deck(deck, "mod.sp", folder)
+    data = mod_figures.read_wrdata(Path(folder) / "mod.dat")
+    figures = mod_figures.figures(data, mod_figures.design_current(ROOT / "benches" / "bias.inc"))
+    mod_figures.report(figures)
 
-    # the model over the same window, woken at the same time
-    bits = record(folder, "agree", params, WINDOW_CLOCKS,
+    # the model with this corner's block parameters, woken at the measured wake
+    extract.run(folder)
+    _, wake = mod_figures.supply_and_wake(data)
+    bits = record(folder, "window", Path(folder) / "model.params", WINDOW_CLOCKS,
                   [f"+dc={vin_fs}", f"+wake_ns={wake * 1e9:.3f}", f"+window_ns={mod_figures.WINDOW_DELAY * 1e9:.3f}"])
     values = [int(line) for line in bits.read_text().split()]
     if len(values) != WINDOW_CLOCKS or set(values) - {0, 1}:
         raise RunError("the model's window is not 256 bits of 0 and 1")
     model = 2 * np.mean(values) - 1
-    print(f"density, transistors: {transistors:.6f}, model: {model:.6f}, window from {window[0] * 1e6:.4f} us")
-    print(f"density_gap = {abs(model - transistors):.6f}")
+    print(f"density, model: {model:.6f}, woken at {wake * 1e6:.4f} us")
+    print(f"density_gap = {abs(model - figures['density']):.6f}")
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["sndr", "agree"])
+    parser.add_argument("bench", choices=["sndr", "mod"])
     args = parser.parse_args(argv)
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
@@ -137,7 +139,7 @@ def main(argv=None):
             vin_fs = os.environ.get("SIGNOFF_VIN_FS")
             if vin_fs is None:
                 raise RunError("SIGNOFF_VIN_FS is not set")
-            agree(folder, float(vin_fs))
+            mod(folder, float(vin_fs))
     except (RunError, extract.ExtractError, mod_figures.BenchError, KeyError, OSError) as error:
         sys.exit(f"model {args.bench}: {error}")
 

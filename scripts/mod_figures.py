@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Figures of the modulator bench: density, density_error, wake_us, active_mw and the corrected input estimate."""
 import argparse
-import os
 import re
 import sys
 from pathlib import Path
@@ -162,37 +161,47 @@ def design_current(path):
     return value
 
 
-def figures(data, bias_ua):
+def supply_and_wake(data):
+    """The supply voltage and the time of the last rise of en."""
     supply = float(np.median(column(data, "v(vdd)")))
-    wake = measured_wake(data, supply)
+    return supply, measured_wake(data, supply)
+
+
+def figures(data, bias_ua):
+    supply, wake = supply_and_wake(data)
     value, window = density(data, supply, wake)
     target = input_fs(data, window)
     estimate, k1 = input_estimate(data, supply, window)
     settle, bias_final = wake_time(data, supply, wake, bias_ua)
     result = {"density": value, "density_error": abs(value - target), "vin_fs_measured": target,
-              "input_estimate": estimate, "estimate_error": abs(estimate - target), "k1": k1,
+              "input_estimate": estimate, "estimate_error": abs(estimate - target), "dc_error": estimate - target,
+              "k1": k1,
               "active_mw": active_power(data, window) * 1e3, "bias_ua_final": bias_final * 1e6}
     if settle is not None:
         result["wake_us"] = settle * 1e6
     return result
 
 
+def report(result):
+    """Print the figures as the benches print them, and say why wake_us is missing where it is."""
+    if "wake_us" not in result:
+        print(f"final bias current {result['bias_ua_final']:.3g} uA is under half its design value, a failed start,"
+              " so no wake_us")
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("data", nargs="?", help="wrdata file (default: mod.dat in $SIGNOFF_DIR)")
+    parser.add_argument("data", help="wrdata file that benches/mod.sp writes (mod.dat)")
     parser.add_argument("--bias-include", default="benches/bias.inc", help="include that holds bias_design_ua")
     args = parser.parse_args(argv)
-    path = args.data or Path(os.environ.get("SIGNOFF_DIR", ".")) / "mod.dat"
     try:
-        result = figures(read_wrdata(path), design_current(args.bias_include))
+        result = figures(read_wrdata(args.data), design_current(args.bias_include))
     except BenchError as error:
         print(f"mod_figures: {error}", file=sys.stderr)
         return 1
-    if "wake_us" not in result:
-        print(f"mod_figures: final bias current {result['bias_ua_final']:.3g} uA is under half its design value,"
-              " a failed start, so no wake_us", file=sys.stderr)
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
+    report(result)
     return 0
 
 

@@ -130,6 +130,15 @@ def test_estimate_error_is_the_distance_from_the_applied_input():
     assert high["estimate_error"] == pytest.approx(0.01, abs=1e-5)
 
 
+def test_dc_error_is_signed_estimate_less_input():
+    reads_high = mod_figures.figures(bench_data([1, 1, 1, 0], 0.49, u=0.5), BIAS_UA)
+    reads_low = mod_figures.figures(bench_data([1, 1, 1, 0], 0.51, u=0.5), BIAS_UA)
+    negative_input = mod_figures.figures(bench_data([0, 0, 0, 1], -0.51, u=-0.5), BIAS_UA)
+    assert reads_high["dc_error"] == pytest.approx(0.01, abs=1e-5)
+    assert reads_low["dc_error"] == pytest.approx(-0.01, abs=1e-5)
+    assert negative_input["dc_error"] == pytest.approx(0.01, abs=1e-5)
+
+
 @pytest.mark.parametrize("k1", [0.22, 2 / 7, 0.36])
 def test_k1_is_fitted_over_the_rc_corners(k1):
     result = mod_figures.figures(bench_data([1, 1, 1, 0], 0.5, u=0.5031, k1=k1), BIAS_UA)
@@ -166,7 +175,8 @@ def test_main_prints_figures(tmp_path):
     assert done.returncode == 0, done.stderr
     printed = dict(line.split(" = ") for line in done.stdout.splitlines())
     assert float(printed["density_error"]) < 1e-6
-    assert set(printed) >= {"density", "density_error", "wake_us", "active_mw", "input_estimate", "estimate_error"}
+    assert set(printed) >= {"density", "density_error", "wake_us", "active_mw", "input_estimate", "estimate_error",
+                            "dc_error"}
 
 
 @pytest.mark.parametrize("damage", ["missing", "garbled", "short", "no_column", "no_header"])
