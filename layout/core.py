@@ -1,4 +1,4 @@
-# Layout of the drawn core, ota1 and rnet1, written to build/gds
+# Layout of the drawn core, ota1, ota2 and rnet1, written to build/gds
 import os
 import klayout.db as db
 
@@ -320,8 +320,17 @@ def row_width(islands, gap=0.8):
     return sum(island_width(island) for island in islands) + gap * (len(islands) - 1)
 
 
-def ota1(layout):
-    sheet = Sheet(layout, "ota1", {"vdd": 1.0, "vss": 1.0, "tail": 1.0, "outp": 0.8, "outn": 0.8})
+# finger widths, counts and lengths of the two OTAs, which share one drawing
+OTA_SIZES = {
+    "ota1": dict(nbias=(5.0, 8.0), load=(10.0, 8.0), stage=8.0, pair_fingers=10, cmfb=10.0, tail_fingers=8,
+                 source=5.0, pout_fingers=2, tail_cm_fingers=12, ctrl_fingers=2, zero=5.0, degen=21.9, miller=28.1),
+    "ota2": dict(nbias=(3.0, 4.0), load=(3.0, 4.0), stage=4.0, pair_fingers=4, cmfb=5.0, tail_fingers=4,
+                 source=2.5, pout_fingers=4, tail_cm_fingers=12, ctrl_fingers=4, zero=9.6, degen=44.9, miller=22.2),
+}
+
+
+def ota(layout, name, sizes):
+    sheet = Sheet(layout, name, {"vdd": 1.0, "vss": 1.0, "tail": 1.0, "outp": 0.8, "outn": 0.8})
 
     # Every row is centred on x = 0, the input pair's centre. Paired nets keep their p and n
     # tracks in mirrored order about a shared net where the row allows it.
@@ -330,6 +339,7 @@ def ota1(layout):
         return top
 
     # load bias, clamps, CMFB mirror and output-source feed
+    nbias_w, nbias_l = sizes["nbias"]
     islands = [
         dict(w=2.0, l=2.0, terms=["nfast", "vss", "pout", "vss"], gates=["nfast"] * 3),
         dict(w=4.0, l=1.0, terms=["tail_ctrl", "vss", "cm_mirror"], gates=["cm_mirror"] * 2),
@@ -337,38 +347,41 @@ def ota1(layout):
         dict(w=0.42, l=0.15, terms=["nfast", "vss", "nbias"], gates=["enb"] * 2),
         dict(w=0.42, l=0.15, terms=["cm_dump", "vss", "cm_mirror"], gates=["enb"] * 2),
         dict(w=4.0, l=1.0, terms=["vss", "cm_dump"], gates=["cm_dump"]),
-        dict(w=5.0, l=8.0, terms=["nbias_s", "nbias"], gates=["nbias"]),
+        dict(w=nbias_w, l=nbias_l, terms=["nbias_s", "nbias"], gates=["nbias"]),
     ]
     base = row(0.0, "n", islands, "vss",
                ["vss", "nfast", "pout", "tail_ctrl", "cm_mirror", "cm_dump", "enb", "nbias", "nbias_s"],
                ["nfast", "cm_mirror", "cm_dump", "en", "enb", "nbias"])
 
     # first-stage loads A BB A between the o1 clamps
+    load_w, load_l = sizes["load"]
     islands = [
         dict(w=0.42, l=0.15, terms=["vcm", "o1p", "vcm"], gates=["enb"] * 2),
-        dict(w=10.0, l=8.0, terms=["degen_p", "o1p"], gates=["nbias"]),
-        dict(w=10.0, l=8.0, terms=["o1n", "degen_n", "o1n"], gates=["nbias"] * 2),
-        dict(w=10.0, l=8.0, terms=["o1p", "degen_p"], gates=["nbias"]),
+        dict(w=load_w, l=load_l, terms=["degen_p", "o1p"], gates=["nbias"]),
+        dict(w=load_w, l=load_l, terms=["o1n", "degen_n", "o1n"], gates=["nbias"] * 2),
+        dict(w=load_w, l=load_l, terms=["o1p", "degen_p"], gates=["nbias"]),
         dict(w=0.42, l=0.15, terms=["vcm", "o1n", "vcm"], gates=["enb"] * 2),
     ]
     base = row(base + 0.6, "n", islands, "vss", ["degen_p", "o1p", "vss", "o1n", "degen_n", "vcm"], ["nbias", "enb"])
 
     # second stage A BB A between its foot switches
+    stage_w = sizes["stage"]
+
     def pair(drain, foot, gate):
-        return dict(w=8.0, l=0.5, terms=[foot, drain, foot], gates=[gate] * 2)
+        return dict(w=stage_w, l=0.5, terms=[foot, drain, foot], gates=[gate] * 2)
 
     islands = [
-        dict(w=8.0, l=0.15, terms=["vss", "foot_p", "vss"], gates=["en"] * 2),
+        dict(w=stage_w, l=0.15, terms=["vss", "foot_p", "vss"], gates=["en"] * 2),
         pair("outp", "foot_p", "o1p"), pair("outn", "foot_n", "o1n"),
         pair("outn", "foot_n", "o1n"), pair("outp", "foot_p", "o1p"),
-        dict(w=8.0, l=0.15, terms=["vss", "foot_n", "vss"], gates=["en"] * 2),
+        dict(w=stage_w, l=0.15, terms=["vss", "foot_n", "vss"], gates=["en"] * 2),
     ]
     base = row(base + 0.6, "n", islands, "vss", ["foot_p", "outp", "vss", "outn", "foot_n"], ["o1p", "en", "o1n"])
 
     # Input pair in its own well on the tail, common centroid. The outermost columns are o1p
     # drains, so the dummies get their own diffusion rather than sharing it. Every terminal of a
     # dummy is on tail, which LVS drops as a shorted device.
-    fingers = "A" + "BBAA" * 4 + "BB" + "A"
+    fingers = "A" + "BBAA" * ((sizes["pair_fingers"] - 2) // 2) + "BB" + "A"
     drains = {"A": "o1p", "B": "o1n"}
     terms = [drains[fingers[0]]]
     for k, side in enumerate(fingers):
@@ -381,12 +394,12 @@ def ota1(layout):
     # CMFB pair, A BB A in pairs
     terms = ["cm_tail", "cm_dump", "cm_tail", "cm_mirror", "cm_tail", "cm_mirror", "cm_tail", "cm_dump", "cm_tail"]
     gates = ["cmi", "cmi", "vcm", "vcm", "vcm", "vcm", "cmi", "cmi"]
-    islands = [dict(w=10.0, l=0.5, terms=terms, gates=gates, lvt=True)]
+    islands = [dict(w=sizes["cmfb"], l=0.5, terms=terms, gates=gates, lvt=True)]
     base = row(base + 0.6, "p", islands, "cm_tail", ["cm_dump", "cm_tail", "cm_mirror"], ["cmi", "vcm"])
 
     # PMOS mirror off ibias, and the clamps
     terms = ["vdd"]
-    for drain, count in (("cm_tail", 8), ("nbias", 4), ("ibias", 4), ("nfast", 2), ("tail", 8)):
+    for drain, count in (("cm_tail", 8), ("nbias", 4), ("ibias", 4), ("nfast", 2), ("tail", sizes["tail_fingers"])):
         terms += [drain, "vdd"] * (count // 2)
     islands = [dict(w=0.42, l=0.15, terms=["ibias", "vdd", "tail_ctrl"], gates=["en"] * 2),
                dict(w=5.0, l=1.0, terms=terms, gates=["ibias"] * (len(terms) - 1)),
@@ -396,12 +409,14 @@ def ota1(layout):
 
     # Output sources A BB A in pairs, with the pout diode and the CMFB tail part split over both
     # ends, so that the outp and outn fingers sit at mirrored places.
-    terms = ["vdd", "pout", "vdd"] + ["tail", "vdd"] * 3
+    tail_cm = sizes["tail_cm_fingers"]
+    terms = ["vdd"] + ["pout", "vdd"] * (sizes["pout_fingers"] // 2) + ["tail", "vdd"] * (tail_cm // 4)
     for side in "ABBA" * 4 + "AB":
         terms += ["outp" if side == "A" else "outn", "vdd"]
-    terms += ["tail", "vdd"] * 3 + ["tail_ctrl", "vdd"]
-    gates = ["pout"] * 2 + ["tail_ctrl"] * 6 + ["pout"] * 36 + ["tail_ctrl"] * 8
-    islands = [dict(w=5.0, l=0.5, terms=terms, gates=gates)]
+    terms += ["tail", "vdd"] * (tail_cm // 4) + ["tail_ctrl", "vdd"] * (sizes["ctrl_fingers"] // 2)
+    gates = (["pout"] * sizes["pout_fingers"] + ["tail_ctrl"] * (tail_cm // 2) + ["pout"] * 36
+             + ["tail_ctrl"] * (tail_cm // 2 + sizes["ctrl_fingers"]))
+    islands = [dict(w=sizes["source"], l=0.5, terms=terms, gates=gates)]
     base = row(base + 0.6, "p", islands, "vdd", ["pout", "tail", "tail_ctrl", "outp", "vdd", "outn"],
                ["pout", "tail_ctrl"])
 
@@ -416,20 +431,23 @@ def ota1(layout):
     width = (len(sense) - 1) * 2.0 + 1.0
     _, _, top = resistor_block(sheet, -width / 2, base + 0.6, sense, ["outp", "cms", "outn", "vss", "nbias_s"],
                                ["vss"])
-    short = [(5.0, "vss", "vss"), (5.0, "o1p", "zero_p"), (21.9, "degen_p", "vss")]
+    zero, degen = sizes["zero"], sizes["degen"]
+    short = [(zero, "vss", "vss"), (zero, "o1p", "zero_p"), (degen, "degen_p", "vss")]
     resistor_block(sheet, -width / 2 - 7.0, base + 0.6, short, ["o1p", "degen_p", "vss"], ["zero_p", "vss"])
-    short = [(21.9, "degen_n", "vss"), (5.0, "o1n", "zero_n"), (5.0, "vss", "vss")]
+    short = [(degen, "degen_n", "vss"), (zero, "o1n", "zero_n"), (zero, "vss", "vss")]
     resistor_block(sheet, width / 2 + 2.0, base + 0.6, short, ["o1n", "degen_n", "vss"], ["zero_n", "vss"])
 
     # Miller and CM sense capacitors, mirrored
     band, edge = sheet.stack(["zero_p", "outp", "cms", "outn", "zero_n"], top + 0.6)
     y_caps = edge + 2.6
-    caps = [(-43.55, 12.1, "outp", "cms", False), (-29.55, 28.1, "zero_p", "outp", False),
-            (1.45, 28.1, "zero_n", "outn", True), (31.45, 12.1, "outn", "cms", True)]
+    miller, sense_cap, inner, gap = sizes["miller"], 12.1, 1.45, 1.9
+    outer = inner + miller + gap
+    caps = [(-outer - sense_cap, sense_cap, "outp", "cms", False), (-inner - miller, miller, "zero_p", "outp", False),
+            (inner, miller, "zero_n", "outn", True), (outer, sense_cap, "outn", "cms", True)]
     for x, size, top_net, bottom_net, mirror in caps:
         mim(sheet, x, y_caps, size, size, top_net, bottom_net, band, mirror=mirror)
     for net, y in band.items():
-        sheet.track(net, y, -44.55, 44.55)
+        sheet.track(net, y, -outer - sense_cap - 1.0, outer + sense_cap + 1.0)
 
     # Shared nets in a channel on the axis, cms in its middle where it passes between the Miller
     # capacitors, vss at both edges, then each half's nets at mirrored places outside it. The
@@ -514,10 +532,10 @@ def rnet1(layout):
 
 def main():
     os.makedirs("build/gds", exist_ok=True)
-    for build in (ota1, rnet1):
+    for name in ("ota1", "ota2", "rnet1"):
         layout = db.Layout()
         layout.dbu = 0.001
-        sheet = build(layout)
+        sheet = ota(layout, name, OTA_SIZES[name]) if name in OTA_SIZES else rnet1(layout)
         layout.write(f"build/gds/{sheet.cell.name}.gds")
 
 
