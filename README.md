@@ -117,7 +117,7 @@ and the klayout module, from requirements.txt), and installs python3-venv with a
 | `make test` | the measurement tests, then `signoff run` on every configuration in signoff/ |
 | `make corners` | the modulator at ss and ff (or `CORNER=`, `VDD=`, `T=`), the OTA1 offset over 50 samples, and the modulator at vin_fs = 0 over 8 mismatch samples with the spread of its corrected input estimate |
 | `make crossings` | each block's short bench, and the modulator at ±0.5 of full scale, at the four crossings of the ranges (recorded in doc/crossings.md) |
-| `make gds` | the core's layout script, build/gds/ota1.gds and rnet1.gds |
+| `make gds` | the core's layout script, build/gds/ota1.gds, ota2.gds and rnet1.gds |
 | `make model` | the model's technique check against the discrete-time loop, then the `model` bench at one corner (`CORNER=`, tt by default) with its spectrum and SNDR-against-amplitude plots in build/model |
 | `make technique` | the technique check alone (also part of `make test`) |
 | `make decim` | the decimator's self-checking bench around the model, the Icarus reset test and the OpenROAD flow |
@@ -133,7 +133,7 @@ CI (.ci/run) installs what it uses and runs `make test`.
 | Folder | Contents |
 |---|---|
 | analog/ | one subcircuit a file: bias, ota1, ota2, rnet1, rnet2, comp, dacdrv, clkbuf, wake, and the levels integ1, integ2, mod2 |
-| layout/ | the klayout.db script of the drawn core (ota1 and rnet1) and the script of its picture |
+| layout/ | the klayout.db script of the drawn core (ota1, ota2 and rnet1) and the script of its picture |
 | benches/ | ngspice testbenches, the bias design current (bias.inc) and the crossings configuration |
 | model/ | the real-number model with its record and technique benches, its ideal parameters, and the block decks and script that take its parameters at a corner |
 | rtl/ | the sinc3 decimator |
