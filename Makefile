@@ -27,7 +27,7 @@ corners: gds model-bench
 	signoff sim $(CONFIG) offset1 --corner tt --samples 50 -j $(JOBS) --out build/corners-offset
 	signoff sim $(CONFIG) mod --corner tt --at vin_fs=0 --samples 8 -j $(JOBS) --out build/corners-mismatch
 	@cat build/corners/spec/table.md build/corners-offset/spec/table.md
-	python3 scripts/mismatch_spread.py input_estimate build/corners-mismatch/spec/mod/tt_vin_fs_0.0_sample_*/run.log \
+	python3 scripts/mismatch_spread.py input_estimate build/corners-mismatch/spec/mod/tt_vin_fs_0.0_sample_*/command.log \
 		--count 8 --scale 800 --unit mV
 
 # Each block's short bench, and mod at +-0.5 of full scale, at the four crossings of the ranges

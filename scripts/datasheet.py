@@ -22,14 +22,17 @@ CORNERS = ("ss", "tt", "ff")
 BAND_HZ = 20e3
 SNDR_AMPLITUDE_DBFS = -6.0
 
-# Command benches hold no deck to read, so their source is written here.
+# Command benches hold no deck to read, so their source is written here, or read from the deck they run.
 COMMAND_SOURCES = {
     "model": "model",
-    "agree": "model and extracted core",
     "decim": "logic simulation",
     "decim_reset": "logic simulation",
     "decim_flow": "routed layout",
 }
+COMMAND_DECKS = {"mod": "benches/mod.sp"}
+
+# Figures of a bench that come from the model beside its transistors
+MODEL_FIGURES = {"mod.density_gap"}
 
 # Per-corner figures printed by the benches: label, bench, figures joined by " / "
 CORNER_FIGURES = [
@@ -215,12 +218,17 @@ def bench_sources(config, root):
     library = cell_library(Path(root) / "analog")
     sources = dict(COMMAND_SOURCES)
     for bench in config["bench"]:
-        if "deck" in bench:
-            top, subcircuits = read_spice(Path(root) / bench["deck"])
+        deck = bench.get("deck", COMMAND_DECKS.get(bench["name"]))
+        if deck:
+            top, subcircuits = read_spice(Path(root) / deck)
             known = dict(library, **subcircuits)
-            sources[bench["name"]] = "extracted core" if holds(top, known, drawn) else "schematic"
+            sources[bench["name"]] = "extracted cells" if holds(top, known, drawn) else "schematic"
         elif bench["name"] not in COMMAND_SOURCES:
             raise DatasheetError(f"command bench {bench['name']} has no source in COMMAND_SOURCES")
+    for figure in MODEL_FIGURES:
+        bench = figure.split(".")[0]
+        if bench in sources:
+            sources[figure] = f"model and {sources[bench]}"
     return sources
 
 
@@ -315,7 +323,8 @@ def row_table(rows, values, sources, reasons, config_name, run):
             shown, where, status = "not measured" + (f" ({reason})" if reason else ""), "", "not measured"
         if row.get("stretch"):
             status += ", stretch"
-        lines.append(f"| {describe(row)} | {format_limit(row)} | {shown} | {unit} | {where} | {sources[bench]} "
+        source = sources.get(row["figure"], sources[bench])
+        lines.append(f"| {describe(row)} | {format_limit(row)} | {shown} | {unit} | {where} | {source} "
                      f"| {run} | {status} |")
     return "\n".join(lines)
 
@@ -684,7 +693,7 @@ def build(root, build_dir, out_dir):
     out_dir.mkdir(parents=True, exist_ok=True)
     plot_spectrum(model_dir / "spectrum.csv", out_dir / "model_spectrum.png", f"model, {model_where}")
     plot_sndr(model_dir / "sweep.csv", out_dir / "model_sndr.png", f"model, {model_where}", sndr_row["min"])
-    plot_loop_gain(loop_gain, out_dir / "ota1_loop_gain.png", f"extracted core, tt, run {run_label}")
+    plot_loop_gain(loop_gain, out_dir / "ota1_loop_gain.png", f"extracted cells, tt, run {run_label}")
     (out_dir / "datasheet.md").write_text(text)
 
 

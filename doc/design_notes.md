@@ -407,3 +407,44 @@ The pinned CI run of 25985d1, without the breakpoints in the rig, took 1738 s of
 against 306.3 and 306.9 s for a180eb7's tt mod run side by side on a third CPU, 10.96 mod-units. The same
 machine ran that reference in 371.9 s beside the CI run of 9d69a64 and in 301 s beside that of 76d24a8, so a
 run time means something only as a ratio to a reference run beside it.
+
+## One transistor record for density and agreement
+
+The agreement bench ran a transient of its own, with one wake at 0.1 us, beside the nine density runs that wake a
+second time at 3.56 us after a power-down. `mod` is now a command bench (model/run.py) that runs benches/mod.sp,
+prints what scripts/mod_figures.py prints, and then runs the model with this corner's block parameters from the
+same wake over the same 256 clocks, so `density_gap` comes from the density record itself.
+
+Side by side with the `mod` and `agree` benches of d5ce163 (`signoff sim signoff/hursd2.toml mod --corner
+tt,ss,ff --at vin_fs=-0.5,0,0.5` on both trees, then `agree` on the older one), every figure that the old `mod`
+printed came out the same to the printed digit at all nine points. The density gap moved by one count (0.0078) at
+eight points. At tt and -0.5 it rose from 0 to 0.0078, and at the other seven it fell from 0.0078 to 0. The old
+bench compared the model against a different transistor record, which woke once from the operating point, and
+its transistor densities differed by one count from those of the density runs at five of the nine points (for
+example 0.0078 against 0 at tt and input 0). A 256-clock count moves by one count with the loop's state when the
+window opens (see the modulator run time notes), so a one-count change in the gap is that window term, not a change
+in the model or the circuit. The model itself is bit for bit the same as before the changes below.
+
+Counted from their run folders (schematic except ota1 and rnet1, two runs at a time on a shared machine), the nine
+old `mod` runs took 1577 s and the nine `agree` runs 1700 s, and the nine new `mod` runs 1697 s.
+
+The same record gives the corrected input estimate less the input as a signed figure, `dc_error`, held within
+2.5e-3 of full scale. Those nine runs read -6.4e-4 (ss, +0.5) to +5.2e-4 (ss, -0.5), the sign of a DAC gain
+slightly low at ss.
+
+## Model build
+
+`make model-bench` failed on a fresh clone, because Verilator's -Mdir creates only the last folder of its path and
+nothing had made build/model yet. In CI the technique check ran first and made it. Each build rule now makes its
+own folder, and `make test` builds the model bench into an empty folder (`make model-fresh`) before anything else
+uses it.
+
+The model was built with Verilator's warnings off. With them on, `ready` was driven by two processes (the
+power-down and rising-edge blocks), and the delays computed from parameters were flagged as possibly zero. The
+power-down and rising edge are now one process, which drives q and ready alone, a line read loop compares with zero,
+and the bench's peaks are set in statements. The delay warnings stay waived beside each delay, because the delays
+come from the parameters and are zero in the technique check's ideal loop. The build now uses Verilator's default
+warnings, which stop it. The technique check, an 8,192-clock sine and a DC window with the ideal parameters, and a
+16,384-clock sine with noise and a DC window with tt parameters from a block run, gave the same bits and swings
+as the model before the change.
+
