@@ -40,11 +40,4 @@ xsrpp sp rstb outn vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.5
 xsrnn sn rst outp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsrpn sn rstb outp vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* wire estimates
-cw_sp sp vss 30f $ wire estimate, summing node
-cw_sn sn vss 30f $ wire estimate, summing node
-cw_dacp dacp vss 20f $ wire estimate, DAC resistor to switches
-cw_dacn dacn vss 20f $ wire estimate, DAC resistor to switches
-cw_outp outp vss 40f $ wire estimate, C2 bottom plate to output
-cw_outn outn vss 40f $ wire estimate, C2 bottom plate to output
 .ends rnet2

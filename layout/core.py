@@ -451,13 +451,18 @@ def ota1(layout):
     return sheet
 
 
-def rnet1(layout):
-    sheet = Sheet(layout, "rnet1", {"vrefp": 2.0, "vrefn": 2.0, "vcm": 2.0, "dacp": 2.0, "dacn": 2.0,
-                                    "vss": 1.0, "vdd": 1.0, "sp": 0.8, "sn": 0.8, "outp": 0.8, "outn": 0.8})
+def rnet(layout, name, unit_l, units):
+    """An integrator network: input and DAC resistors, integrating capacitor, DAC and reset switches.
 
-    # C1 units in common centroid, p units on sp, n units on sn. Both rows bring their plates to
-    # one band of tracks between them, so the lower row is shifted to keep its tabs clear.
-    unit_w, unit_l, pitch, shift = 30.0, 35.1, 32.0, 8.0
+    unit_l is the length of each MIM unit. units names the resistor units from left to right
+    (dp, dn for the DAC, inp, inn for the input), each one Ru drawn as two strips in series.
+    """
+    sheet = Sheet(layout, name, {"vrefp": 2.0, "vrefn": 2.0, "vcm": 2.0, "dacp": 2.0, "dacn": 2.0,
+                                 "vss": 1.0, "vdd": 1.0, "sp": 0.8, "sn": 0.8, "outp": 0.8, "outn": 0.8})
+
+    # Capacitor units in common centroid, p units on sp, n units on sn. Both rows bring their plates
+    # to one band of tracks between them, so the lower row is shifted to keep its tabs clear.
+    unit_w, pitch, shift = 30.0, 32.0, 8.0
     x0, y_low = 0.0, 0.0
     band, edge = sheet.stack(["outp", "outn", "sp", "sn"], y_low + unit_l + 0.2 + 2.6)
     y_high = edge + 2.2
@@ -471,15 +476,18 @@ def rnet1(layout):
     base = y_high + unit_l + 2.0
 
     # DAC and reset switches, the n half mirrors the p half
+    # The reference switches scale with the DAC units, to keep their share of the DAC resistance.
+    dac_units = units.count("dp")
+
     def switches(kind, side):
         other = "n" if side == "p" else "p"
         dac = "dac" + side
         if kind == "n":
             ref, ref_gate, zero_gate, reset_gate = "vrefn", "d" + side, "dz", "rst"
-            w_ref, l, fingers, w_reset = 3.0, 0.15, 4, 2.0
+            w_ref, l, fingers, w_reset = 3.0, 0.15, 2 * dac_units, 2.0
         else:
             ref, ref_gate, zero_gate, reset_gate = "vrefp", "d" + other + "b", "dzb", "rstb"
-            w_ref, l, fingers, w_reset = 5.0, 0.35, 24, 4.0
+            w_ref, l, fingers, w_reset = 5.0, 0.35, 12 * dac_units, 4.0
         return [dict(w=w_ref, l=l, terms=[ref, dac] * (fingers // 2) + [ref], gates=[ref_gate] * fingers, lvt=True),
                 dict(w=4.0, l=l, terms=["vcm", dac, "vcm"], gates=[zero_gate] * 2, lvt=True),
                 dict(w=w_reset, l=0.15, terms=["s" + side, "out" + other], gates=[reset_gate])]
@@ -495,12 +503,13 @@ def rnet1(layout):
     _, _, base = mos_row(sheet, x0, base + 0.6, "p", mirrored("p"), "vdd", ["vdd"] + tracks,
                          ["dnb", "dpb", "dzb", "rstb"])
 
-    # Rin and DAC1 units, two segments each in series, p and n interleaved between dummies
+    # input and DAC units, two segments each in series, p and n interleaved between dummies
     segment = 245.15 / 2
+    ends = {"dp": ("dacp", "sp"), "dn": ("dacn", "sn"), "inp": ("vinp", "sp"), "inn": ("vinn", "sn")}
     strips = [(segment, "vss", "vss")]
-    for name, outer, inner in (("dp0", "dacp", "sp"), ("dn0", "dacn", "sn"), ("inp", "vinp", "sp"),
-                               ("inn", "vinn", "sn"), ("dn1", "dacn", "sn"), ("dp1", "dacp", "sp")):
-        strips += [(segment, outer, "_" + name), (segment, inner, "_" + name)]
+    for k, unit in enumerate(units):
+        outer, inner = ends[unit]
+        strips += [(segment, outer, f"_{k}"), (segment, inner, f"_{k}")]
     strips.append((segment, "vss", "vss"))
     resistor_block(sheet, x0 + 2.0, base + 0.6, strips, ["dacp", "dacn", "vinp", "vinn", "sp", "sn", "vss"], ["vss"])
 
@@ -512,9 +521,17 @@ def rnet1(layout):
     return sheet
 
 
+def rnet1(layout):
+    return rnet(layout, "rnet1", 35.1, ["dp", "dn", "inp", "inn", "dn", "dp"])
+
+
+def rnet2(layout):
+    return rnet(layout, "rnet2", 30.1, ["dp", "inn", "inp", "dn"])
+
+
 def main():
     os.makedirs("build/gds", exist_ok=True)
-    for build in (ota1, rnet1):
+    for build in (ota1, rnet1, rnet2):
         layout = db.Layout()
         layout.dbu = 0.001
         sheet = build(layout)
