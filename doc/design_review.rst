@@ -258,3 +258,60 @@ A reading of the first circuit and its benches found these cases. Each fix came 
      - Both benches read the reference current as a device current, and the design current is in
        ``benches/bias.inc`` alone.
      - ``bias_startup``, ``wake``
+
+Review of the plan after the specification
+------------------------------------------
+
+Once the specification stood, the plan for the work past it (every block drawn with the top level, one transistor
+record for density and agreement, the model closed, the decimator's modes) was read against the circuit as
+committed. U1, U2, U4 and U5 bear on the bias and top level, the model and the decimator, and are taken up with
+those parts. The rest of this table was met while drawing the second integrator and the comparator.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 30 8 20 15
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U3
+     - The planned top-level row was tighter than the leaf rows it repeats
+     - The corrected estimate carries the DAC gain error. ``dac_charge`` alone allows 1.28e-3 of full scale at
+       +0.5 and ``rnet1_ratio`` another 1.0e-3, so a 1e-3 row fails a design that meets both.
+     - serious
+     - The estimate is held within 2.5e-3 of full scale, the DAC gain share of the density budget, as a signed
+       figure at -0.5, 0 and +0.5 at every corner.
+     - ``dc_error``
+   * - V1
+     - The agreement compared the model with a record that no density row saw
+     - ``agree`` woke the transistors once from the operating point, while the density rows wake them after a
+       power-down. At five of nine points the two records' densities differed by one count, so the gap was not
+       the gap of the figure that the density rows judge, and CI paid for nine more modulator runs.
+     - minor
+     - ``mod`` runs the model after its own record, woken at the same time, over the same 256 clocks.
+     - ``model_agreement``
+   * - V2
+     - The model bench could not be built on a fresh clone
+     - Verilator's ``-Mdir build/model/bench`` needs build/model, which only the technique check's rule made, so
+       ``make model-bench`` and ``make sine`` stopped with "Can't write file" when run first.
+     - minor
+     - Each build rule makes its folder. ``make test`` builds the model bench into an empty folder first.
+     - ``make model-fresh``, in CI
+   * - V3
+     - The model was built with Verilator's warnings off
+     - With them on, ``ready`` had two drivers (the power-down and rising-edge processes), which a later change to
+       either could turn into a race that no figure shows.
+     - minor
+     - One process drives q and ready. The build runs with the default warnings fatal, and the ZERODLY waivers
+       that stay are named beside each delay, with the reason.
+     - the model build in ``make test``
+   * - V4
+     - OTA2's open-loop bench found the latched state
+     - On the extracted OTA2 at tt, the 1 Gohm DC loop settled with both outputs at 1.8 V and a gain of -111 dB, so
+       no unity-gain frequency was printed.
+     - minor
+     - Nodesets on OTA2's first-stage outputs and tail in its own deck.
+     - ``ota2_dc_gain``, ``ota2_ugf``

@@ -26,9 +26,8 @@ def row(name, **limits):
 
 def test_tags_follow_the_decks():
     sources = datasheet.bench_sources(hursd2(), ROOT)
-    for bench in ("mod", "pd", "pm1", "noise1", "offset1", "bias_start", "comp", "dacdrv"):
+    for bench in ("mod", "pd", "pm1", "pm2", "noise1", "offset1", "bias_start", "comp", "dacdrv"):
         assert sources[bench] == "extracted cells", bench
-    assert sources["pm2"] == "schematic"
     assert sources["decim"] == "logic simulation"
     assert sources["decim_flow"] == "routed layout"
     assert sources["model"] == "model"
@@ -241,8 +240,9 @@ def signoff_tree(build, sndr=True):
     shutil.copy(CASES / "pm_loop.dat", spec / "pm1/tt/pm_loop.dat")
     (spec / "decim_flow/tt").mkdir(parents=True)
     (spec / "decim_flow/tt/command.log").write_text("area_um2 = 17537\n")
-    (signoff / "core/report.json").write_text(json.dumps({"figures": {"ota1.area_um2": 43738.76,
-                                                                      "rnet1.area_um2": 42561.843}}))
+    areas = {"ota1": 43738.76, "ota2": 25490.0, "rnet1": 42561.843, "rnet2": 41024.0, "comp": 2500.0}
+    (signoff / "core/report.json").write_text(json.dumps({"figures": {f"{cell}.area_um2": area
+                                                                      for cell, area in areas.items()}}))
     return signoff
 
 
@@ -254,7 +254,7 @@ def test_whole_datasheet(tmp_path):
     assert "estimate from .noise" in text
     assert "| 75.50 | dB | ss | model | abc1234 | met |" in text
     assert "| 72.99 | deg | ff | extracted cells | abc1234 | met |" in text
-    assert "| 78.66 | deg | ff | schematic | abc1234 | met |" in text
+    assert "| 78.66 | deg | ff | extracted cells | abc1234 | met |" in text
     assert "| ota1 | 43,739 | drawn" in text
     assert "| sinc3 decimator | 17,537 |" in text
     # 0.24 V over 1.5 uA is 160 kohm at ff, which is 160 * 160 / 224 = 114 kohm running
