@@ -16,7 +16,7 @@ export PATH   := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 corner_flags = $(if $(CORNER),--corner $(CORNER)) $(if $(VDD),--at vdd=$(VDD)) $(if $(T),--at temp=$(T))
 
-.PHONY: typ corners crossings core gds decim flow test unit signoff datasheet python clock clean model model-bench model-fresh technique sine
+.PHONY: typ corners crossings core gds decim flow test unit signoff datasheet python clock clean model model-bench model-fresh technique sine picture
 
 typ: gds model-bench
 	signoff sim $(CONFIG) mod --corner tt -j $(JOBS) --out build/typ
@@ -49,11 +49,16 @@ crossings: gds model-bench
 gds: $(PYTHON_READY)
 	python3 layout/core.py
 
+# doc/cells_layout.png, the drawn cells side by side
+picture: gds
+	python3 layout/plot.py
+
 core: gds model-bench
 	signoff run signoff/core.toml -j $(JOBS)
 	signoff sim $(CONFIG) pm1 --corner tt,ss,ff -j $(JOBS) --out build/core-pm1
+	signoff sim $(CONFIG) pm2 --corner tt,ss,ff -j $(JOBS) --out build/core-pm2
 	signoff sim $(CONFIG) mod --corner tt --at vin_fs=0.5 -j $(JOBS) --out build/core-mod
-	@cat build/core-pm1/spec/table.md build/core-mod/spec/table.md
+	@cat build/core-pm1/spec/table.md build/core-pm2/spec/table.md build/core-mod/spec/table.md
 
 # Decimator: self-checking bench around the model, Icarus reset test, and the OpenROAD flow under flow/
 # Every bench runs even when one misses a row, and the target fails at the end if any did.

@@ -13,9 +13,14 @@
 .options klu
 
 * Under the decks' 10 ns step limit a decision on a few microvolts can stall near the latch's balance
-* point for tens of nanoseconds. The DAC pulse is timed by the clock, so only a stall past the falling
-* edge changes a bit. The sine record, where such rare stalls add up, places breakpoints after each
-* rising edge, which would cost the 256-clock density runs a fifth more CPU.
+* point for tens of nanoseconds, because the truncation error does not see it. The DAC pulse is timed by
+* the clock, so only a stall past the falling edge changes a bit. The bench's reading of q at that edge
+* and the DAC driver's can then disagree, and the corrected input estimate is off by a whole count. vstep puts
+* a breakpoint every 2 ns over the first 10 ns of each period, from 0.3 ns before each rising edge of
+* the bench clock (first rising edge at 20 ns), which keeps the step there near 0.2 ns. It is step
+* control only, outside the circuit.
+vstep step 0 pwl(0 0 2n 0 4n 0 6n 0 8n 0 10n 0 195.3125n 0) r=0 td=19.7n
+rstep step 0 1k
 
 .include ../analog/integ1.spice
 .include ../analog/integ2.spice

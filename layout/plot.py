@@ -1,25 +1,35 @@
-# Picture of the drawn core for the docs, ota1 beside rnet1
+# Picture of the drawn cells for the docs, OTAs above their networks, comparator at the right
 import os
 import klayout.db as db
 import klayout.lay as lay
 
+ROWS = [["ota1", "ota2", "comp"], ["rnet1", "rnet2"]]
+GAP = 20.0
+
 layout = db.Layout()
 layout.dbu = 0.001
-top = layout.create_cell("core")
-x = 0.0
-for name in ("ota1", "rnet1"):
-    part = db.Layout()
-    part.read(f"build/gds/{name}.gds")
-    cell = layout.create_cell(name)
-    cell.copy_tree(part.top_cell())
-    box = cell.dbbox()
-    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DVector(x - box.left, -box.bottom))))
-    x += box.width() + 20.0
-layout.write("build/gds/core.gds")
+top = layout.create_cell("cells")
+y = 0.0
+for names in ROWS:
+    x, height = 0.0, 0.0
+    for name in names:
+        path = f"build/gds/{name}.gds"
+        if not os.path.isfile(path):
+            raise SystemExit(f"plot: {path} is missing; run make gds")
+        part = db.Layout()
+        part.read(path)
+        cell = layout.create_cell(name)
+        cell.copy_tree(part.top_cell())
+        box = cell.dbbox()
+        top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DVector(x - box.left, y - box.top))))
+        x += box.width() + GAP
+        height = max(height, box.height())
+    y -= height + GAP
+layout.write("build/gds/cells.gds")
 
 view = lay.LayoutView()
-view.load_layout("build/gds/core.gds", True)
+view.load_layout("build/gds/cells.gds", True)
 view.load_layer_props(os.path.expandvars("$PDK_ROOT/sky130A/libs.tech/klayout/tech/sky130A.lyp"))
 view.max_hier()
 view.zoom_fit()
-view.save_image("doc/core_layout.png", 1000, 700)
+view.save_image("doc/cells_layout.png", 1000, 800)

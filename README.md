@@ -113,18 +113,19 @@ and the klayout module, from requirements.txt), and installs python3-venv with a
 
 | Command | What it does |
 |---|---|
-| `make typ` | the modulator at typical, woken from power-down, with the densities at -0.5, 0 and +0.5 of full scale |
-| `make test` | the measurement tests, then `signoff run` on every configuration in signoff/ |
+| `make typ` | the modulator at typical, woken from power-down, with the densities at -0.5, 0 and +0.5 of full scale and the model's density over the same window |
+| `make test` | the measurement tests, the model bench built into an empty folder, the technique check, then `signoff run` on every configuration in signoff/ |
 | `make corners` | the modulator at ss and ff (or `CORNER=`, `VDD=`, `T=`), the OTA1 offset over 50 samples, and the modulator at vin_fs = 0 over 8 mismatch samples with the spread of its corrected input estimate |
 | `make crossings` | each block's short bench, and the modulator at ±0.5 of full scale, at the four crossings of the ranges (recorded in doc/crossings.md) |
-| `make gds` | the core's layout script, build/gds/ota1.gds, ota2.gds and rnet1.gds |
+| `make gds` | the layout script of the drawn cells, build/gds/ota1.gds, ota2.gds, rnet1.gds, rnet2.gds and comp.gds |
 | `make model` | the model's technique check against the discrete-time loop, then the `model` bench at one corner (`CORNER=`, tt by default) with its spectrum and SNDR-against-amplitude plots in build/model |
 | `make technique` | the technique check alone (also part of `make test`) |
 | `make decim` | the decimator's self-checking bench around the model, the Icarus reset test and the OpenROAD flow |
 | `make flow` | the decimator through the kit's stock OpenROAD flow into build/flow |
 | `make sine` | the transistor modulator with a -6 dBFS sine over 8,192 clocks at tt beside the model's record of the same input, outside CI (over an hour of CPU) |
 | `make datasheet` | doc/datasheet.md and its plots, from the tables and run folders of the last `make signoff` and the run record it writes (build/signoff/run.txt) |
-| `make core` | the layout, `signoff run signoff/core.toml` (DRC, LVS, extraction and the core's rows), then `pm1` at three corners and `mod` at tt on the extracted core |
+| `make core` | the layout, `signoff run signoff/core.toml` (DRC, LVS, extraction and the drawn cells' rows), then `pm1` and `pm2` at three corners and `mod` at tt on the extracted cells |
+| `make picture` | doc/cells_layout.png, the drawn cells side by side |
 
 CI (.ci/run) installs what it uses and runs `make test`.
 
@@ -133,13 +134,13 @@ CI (.ci/run) installs what it uses and runs `make test`.
 | Folder | Contents |
 |---|---|
 | analog/ | one subcircuit a file: bias, ota1, ota2, rnet1, rnet2, comp, dacdrv, clkbuf, wake, and the levels integ1, integ2, mod2 |
-| layout/ | the klayout.db script of the drawn core (ota1, ota2 and rnet1) and the script of its picture |
+| layout/ | the klayout.db scripts of the drawn cells (ota1, ota2, rnet1 and rnet2 in core.py on its shared helpers, comp in comp.py) and the script of their picture |
 | benches/ | ngspice testbenches, the bias design current (bias.inc) and the crossings configuration |
-| model/ | the real-number model with its record and technique benches, its ideal parameters, and the block decks and script that take its parameters at a corner |
+| model/ | the real-number model with its record and technique benches, its ideal parameters, the block decks and script that take its parameters at a corner, and the command benches (run.py: the model's SNDR, and the modulator on transistors beside the model) |
 | rtl/ | the sinc3 decimator |
 | verif/ | the decimator's self-checking bench around the model and its Icarus reset test |
 | flow/ | the decimator's OpenROAD configuration, constraints and its one script |
 | scripts/ | the clock generator, the modulator figures with the corrected input estimate, the noise share, the mismatch spread, the spectrum and dynamic range, the datasheet and the model's plots |
 | tests/ | tests of the measurement code, test inputs in tests/cases/, planted faults in tests/faults/ |
-| signoff/ | hursd2.toml (every locked row), core.toml (the drawn core), crossing.toml (the cold crossings), the blocks and benches they share, the copied locked limits and the pending list |
-| doc/ | datasheet and its template, design review, design notes, the crossings record, the core's layout picture and the datasheet's plots |
+| signoff/ | hursd2.toml (every locked row), core.toml (the drawn cells), crossing.toml (the cold crossings), the blocks and benches they share, the copied locked limits and the pending list |
+| doc/ | datasheet and its template, design review, design notes, the crossings record, the drawn cells' picture and the datasheet's plots |

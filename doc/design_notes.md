@@ -448,3 +448,51 @@ warnings, which stop it. The technique check, an 8,192-clock sine and a DC windo
 16,384-clock sine with noise and a DC window with tt parameters from a block run, gave the same bits and swings
 as the model before the change.
 
+## OTA2 drawn
+
+OTA2 is drawn by OTA1's drawing function with a table of each cell's sizes, so both keep the same placement,
+common-centroid input pair and mirrored halves. Some of OTA2's devices could not follow OTA1's interdigitated
+patterns at their first finger counts: the output sources had nine 5 um fingers, and an odd count can't share
+drains in the A BB A pattern, while the loads had one finger each and the CMFB pair and second stage two. Each was
+split into more fingers at the same W and L, with its junction areas worked out again. OTA1's GDS is unchanged
+(an XOR of every layer and label against the GDS of the previous script was empty).
+
+On the extracted cell at tt the open-loop bench first found the latched state through its 1 Gohm DC loop (both
+outputs at 1.8 V, a gain of -111 dB, no unity-gain frequency). Nodesets on OTA1's inputs and outputs were not
+enough for it. Nodesets on o1p, o1n (0.67 V) and tail (1.17 V) in OTA2's deck alone fixed it, so OTA1's figures
+did not move.
+
+With all of C2 (7.3 pF) and 80 fF of comparator input and wire on each output, the open-loop unity-gain frequency
+is 11.6 to 11.9 MHz extracted (12.5 to 12.8 MHz on the schematic), below the 15 MHz that the plan targets in the
+integrator. In the integrator C2 sits in series with the summing node, and there `pm2` prints 15.3 to 26.2 MHz.
+The cell row asks for 10.24 MHz, two clock rates, which keeps the output time constant at a sixth of the RZ pulse.
+
+Against the schematic with wire estimates, the extracted OTA2 takes up to 6.5 deg off the common-mode margin (ff,
+76.6 to 70.0 deg) and 2.8 deg off the differential one (ss, 81.0 to 78.2 deg) (`signoff sim signoff/hursd2.toml
+pm2 --corner tt,ss,ff`), and the model's SNDR at tt moved from 77.8 to 78.0 dB. The p and n nets of each pair
+differ by 0.1 to 0.8 fF, except o1 (3.9 fF) and foot (2.7 fF), where, as in OTA1, o1 couples to tail inside the
+input pair.
+
+## rnet2 drawn
+
+rnet2 is drawn by the same function as rnet1, with 30.1 um capacitor units and one DAC unit a side, so its
+reference switches have half of rnet1's fingers. The resistor units run dp, inn, inp, dn between dummies. Each
+side's R2 sits the same distance from its R_dac2 but in opposite directions, so a linear gradient moves the two
+sides' ratios oppositely and the differential DAC gain cancels it to first order. rnet1's GDS is unchanged (empty
+XOR of every layer and label). The extracted R2 reads 80.39 kohm against 80.01 kohm for a single strip, since each
+unit is two strips in series with an extra pair of heads, and R_dac2 is split the same way, so the ratio stays at
+1. The model's C2 rises from 7.30 to 7.62 pF with the wiring (C1 reads 8.87 pF against 8.5 pF), which lowers the
+second integrator's gain by about 5 % and `pm2`'s differential margin at ff by about 3 deg.
+
+The reference wiring was checked once with a resistive extraction of rnet2 (a configuration copy with parasitics
+set to rc, not committed, since the project extracts capacitance only). The 2 um met2 reference tracks add under
+0.4 ohm, and the metal from each switch to its resistor head 11 to 13 ohm (8.2 ohm in rnet1), mostly the single via
+under each head and the met3 column. The worst path is then about 182 ohm against the 200 ohm budget. That
+extraction also put about 100 ohm at each diffusion contact column of the switches, which no simulation of the
+project sees. If it is real, the n-side reference switches of both networks exceed their share of the budget, so
+it stays on the pending list until it is settled.
+
+While rnet2 was drawn, one model run at tt gave no dynamic range, because the sweep's noise-limited points spread
+3.05 dB against the 3 dB that the script allows. The next run read 85.9 dB. Those short sweep records sit close to
+that bound (2.87 dB at ss in another run), which is record scatter rather than a change in the design.
+
