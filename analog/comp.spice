@@ -15,10 +15,6 @@ xmtgp1 tgstack clk vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.18 ad=0.4872 as=0.
 xmtgp2 tailgate enb tgstack vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.18 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xmtgn1 tailgate clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmtgn2 tailgate enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-cw_enb enb vss 2f $ wire estimate
-cw_clkb clkb vss 3f $ wire estimate, reset gates
-cw_tgstack tgstack vss 0.5f $ wire estimate
-cw_tailgate tailgate vss 1f $ wire estimate
 
 * tail current limit, mirrored from the bias line
 xmbias ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ takes the 5 uA sunk by the bias block
@@ -27,8 +23,6 @@ xmlim limit ibias vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 
 xmtail tail tailgate limit vdd sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmpark tail enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmparklim limit enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-cw_limit limit vss 1f $ wire estimate
-cw_tail tail vss 2f $ wire estimate
 
 * input pair in its own n-well, tied to the tail
 xminp fp inp tail tail sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -45,10 +39,6 @@ xmrfp fp clkb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 xmrfn fn clkb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmrlp lp clkb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmrln ln clkb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-cw_fp fp vss 1.5f $ wire estimate
-cw_fn fn vss 1.5f $ wire estimate
-cw_lp lp vss 1.5f $ wire estimate
-cw_ln ln vss 1.5f $ wire estimate
 
 * output buffers
 * The first inverter is skewed to switch well above the 0.7 V that the losing latch node reaches
@@ -61,10 +51,6 @@ xmknp1 setb ln vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.5
 xmknn1 setb ln vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmknp2 set setb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmknn2 set setb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-cw_resetb resetb vss 1f $ wire estimate
-cw_setb setb vss 1f $ wire estimate
-cw_reset reset vss 1f $ wire estimate
-cw_set set vss 1f $ wire estimate
 
 * SR latch, cleared by en low
 xmqp1 qs1 enb vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.18 ad=0.435 as=0.435 pd=3.58 ps=3.58
@@ -79,8 +65,4 @@ xmbp3 qb q qbs vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.18 ad=0.435 as=0.435 pd=3.5
 xmbn1 qb set qbm vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmbn2 qbm en vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmbn3 qb q vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-cw_qs1 qs1 vss 0.5f $ wire estimate
-cw_qs2 qs2 vss 0.5f $ wire estimate
-cw_qbs qbs vss 0.5f $ wire estimate
-cw_qbm qbm vss 0.5f $ wire estimate
 .ends comp

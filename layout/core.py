@@ -513,8 +513,10 @@ def rnet1(layout):
 
 
 def main():
+    from comp import comp
+
     os.makedirs("build/gds", exist_ok=True)
-    for build in (ota1, rnet1):
+    for build in (ota1, rnet1, comp):
         layout = db.Layout()
         layout.dbu = 0.001
         sheet = build(layout)
