@@ -96,13 +96,13 @@ else
   echo "comp_cell: $&fails decisions missed or were not measured, so no decision time is printed"
 end
 
-* Offset: bisect the fixed input over +-50 mV with one decision a run, at the first rising edge.
-* q high means the input was above the threshold. 13 steps leave 12 uV. The bounds are kept in
+* Offset: bisect the fixed input over +-200 mV with one decision a run, at the first rising edge.
+* q high means the input was above the threshold. 15 steps leave 12 uV. The bounds are kept in
 * shell variables, because every tran starts a new plot and the vectors stay behind in the old one.
-set low = -50e-3
-set high = 50e-3
+set low = -200e-3
+set high = 200e-3
 alterparam swing = 0
-repeat 13
+repeat 15
   let middle = ($low + $high)/2
   set middle = "$&middle"
   alterparam test = $middle
@@ -117,7 +117,7 @@ repeat 13
 end
 let offset_mv = 1e3*($low + $high)/2
 let spread = $high - $low
-if spread lt 20e-6 & abs(offset_mv) lt 49
+if spread lt 20e-6 & abs(offset_mv) lt 199
   echo "offset_mv = $&offset_mv"
 else
   echo "comp_cell: the threshold lies outside the search range, so no offset is printed"
