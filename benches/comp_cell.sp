@@ -1,4 +1,4 @@
-* hursd2 comparator alone: decision time at 1 mV into a fixed load, and input offset by a search
+* hursd2 comparator alone: input offset by a search, and decision time at 1 mV beyond that threshold into a fixed load
 
 vdd vdd 0 {vdd}
 vcm vcm 0 {vcm}
@@ -58,44 +58,6 @@ rstep step 0 1k
 set num_threads=1
 save v(vdd) v(clk) v(q) v(qb)
 
-* decision time over the three edges after the first, the later of q and qb at half supply
-tran 10p 800n 0 1n
-let half = 0.5*v(vdd)[0]
-let fails = 0
-let worst = 0
-let i = 1
-while i < 4
-  let start = 10e-9 + i*195.3125e-9
-  let trise = -1
-  let tfall = -1
-  let tq = -1
-  let tqb = -1
-  let qlate = -1
-  meas tran trise when v(clk)=$&half rise=1 td=$&start
-  meas tran tfall when v(clk)=$&half fall=1 td=$&start
-  meas tran qlate find v(q) at=$&tfall
-  meas tran tq trig v(clk) val=$&half rise=1 td=$&start targ v(q) val=$&half cross=1 td=$&start
-  meas tran tqb trig v(clk) val=$&half rise=1 td=$&start targ v(qb) val=$&half cross=1 td=$&start
-
-  * q must follow the input's sign, which alternates from + at the first edge
-  if i % 2 = 0
-    let right = qlate gt half
-  else
-    let right = qlate lt half
-  end
-  if trise <= 0 | tfall <= trise | tq <= 0 | tqb <= 0 | right = 0 | max(tq, tqb) > tfall - trise
-    let fails = fails + 1
-  end
-  let worst = max(worst, max(tq, tqb))
-  let i = i + 1
-end
-if fails = 0
-  let decision_ns = worst*1e9
-  echo "decision_ns = $&decision_ns"
-else
-  echo "comp_cell: $&fails decisions missed or were not measured, so no decision time is printed"
-end
-
 * Offset: bisect the fixed input over +-200 mV with one decision a run, at the first rising edge.
 * q high means the input was above the threshold. 15 steps leave 12 uV. The bounds are kept in
 * shell variables, because every tran starts a new plot and the vectors stay behind in the old one.
@@ -115,12 +77,61 @@ repeat 15
     set low = "$middle"
   end
 end
-let offset_mv = 1e3*($low + $high)/2
+let threshold = ($low + $high)/2
+let offset_mv = 1e3*threshold
 let spread = $high - $low
-if spread lt 20e-6 & abs(offset_mv) lt 199
+let found = spread lt 20e-6 & abs(offset_mv) lt 199
+if found
   echo "offset_mv = $&offset_mv"
 else
   echo "comp_cell: the threshold lies outside the search range, so no offset is printed"
+end
+
+* Decision time over the three edges after the first, the later of q and qb at half supply. The
+* 1 mV swing is centred on the threshold found above, so it is 1 mV of overdrive whatever the offset.
+if found
+  set threshold = "$&threshold"
+  alterparam swing = 1m
+  alterparam test = $threshold
+  reset
+  tran 10p 800n 0 1n
+  let half = 0.5*v(vdd)[0]
+  let fails = 0
+  let worst = 0
+  let i = 1
+  while i < 4
+    let start = 10e-9 + i*195.3125e-9
+    let trise = -1
+    let tfall = -1
+    let tq = -1
+    let tqb = -1
+    let qlate = -1
+    meas tran trise when v(clk)=$&half rise=1 td=$&start
+    meas tran tfall when v(clk)=$&half fall=1 td=$&start
+    meas tran qlate find v(q) at=$&tfall
+    meas tran tq trig v(clk) val=$&half rise=1 td=$&start targ v(q) val=$&half cross=1 td=$&start
+    meas tran tqb trig v(clk) val=$&half rise=1 td=$&start targ v(qb) val=$&half cross=1 td=$&start
+
+    * q must follow the input's sign, which alternates from + at the first edge
+    if i % 2 = 0
+      let right = qlate gt half
+    else
+      let right = qlate lt half
+    end
+    if trise <= 0 | tfall <= trise | tq <= 0 | tqb <= 0 | right = 0 | max(tq, tqb) > tfall - trise
+      let fails = fails + 1
+    end
+    let worst = max(worst, max(tq, tqb))
+    let i = i + 1
+  end
+  if fails = 0
+    let decision_ns = worst*1e9
+    echo "decision_ns = $&decision_ns"
+  else
+    echo "comp_cell: $&fails decisions missed or were not measured, so no decision time is printed"
+  end
+else
+  echo "comp_cell: no threshold was found, so no decision time is printed"
 end
 .endc
 .end
