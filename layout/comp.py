@@ -1,32 +1,63 @@
 # Layout of the StrongARM comparator and its SR latch
+import klayout.db as db
+
 from core import Sheet, mos_row, row_width, spines
 
 SWAP = {"fp": "fn", "lp": "ln", "resetb": "setb", "reset": "set", "q": "qb", "inp": "inn"}
 SWAP.update({value: key for key, value in SWAP.items()})
+
+# nets that the core's two halves share, drawn up to the axis from both sides
+SHARED = {"vdd", "vss", "tail", "clkb"}
+
+# crossing columns, from the axis: the own net of a half at OWN, its twin's far pieces at FAR
+OWN, FAR = 0.75, 2.05
+GAP = 2.6
+ZONE = 3.0
+
+WIDTHS = {"vdd": 0.8, "vss": 0.8, "tail": 0.6}
 
 
 def device(w, l, terms, gate, fingers=1):
     return dict(w=w, l=l, terms=terms, gates=[gate] * fingers)
 
 
-def mirrored(islands):
-    """The islands as their mirror image about the axis, every p net swapped for its n twin."""
-    return [dict(island, terms=[SWAP.get(net, net) for net in island["terms"][::-1]],
-                 gates=[SWAP.get(net, net) for net in island["gates"][::-1]])
-            for island in islands[::-1]]
+def crossing(sheet, own, far, zone):
+    """Join each half's net to the pieces of it that lie in the other half.
+
+    own holds the heights of the net's tracks in its own (left) half, stretched to -OWN, and far
+    the heights of its twin's far pieces in that half, stretched to -FAR. The two bridges of each
+    net cross the axis once on met2 and once on met4, so both nets see the same crossing.
+    """
+    low, high = zone + ZONE / 2 - 0.4, zone + ZONE / 2 + 0.4
+    for sign, spans in ((-1, own), (1, own)):
+        ys = spans + [low, high]
+        sheet.box("met3", sign * OWN - 0.25, min(ys) - 0.25, sign * OWN + 0.25, max(ys) + 0.25)
+        for y in spans:
+            sheet.via("via2", sign * OWN, y)
+    for sign, spans in ((1, far), (-1, far)):
+        ys = spans + [low, high]
+        sheet.box("met3", sign * FAR - 0.25, min(ys) - 0.25, sign * FAR + 0.25, max(ys) + 0.25)
+        for y in spans:
+            sheet.via("via2", sign * FAR, y)
+
+    # net: met2 low, met4 high; its twin the other way round
+    for sign, (first, second) in ((-1, ("met2", "met4")), (1, ("met4", "met2"))):
+        for layer, y in ((first, low), (second, high)):
+            sheet.box(layer, sign * OWN, y - 0.2, -sign * FAR, y + 0.2)
+            cut = "via2" if layer == "met2" else "via3"
+            sheet.via(cut, sign * OWN, y)
+            sheet.via(cut, -sign * FAR, y)
 
 
 def comp(layout):
-    sheet = Sheet(layout, "comp", {"vdd": 0.8, "vss": 0.8, "tail": 0.6, "tail_upper": 0.6})
+    sheet = Sheet(layout, "comp", dict(WIDTHS, tail_upper=0.6))
 
-    # Every row is centred on x = 0, the input pair's centre, and the p half of each row is
-    # drawn once and mirrored into the n half.
     def row(base, kind, islands, bulk, sd_nets, gate_nets):
         _, _, top = mos_row(sheet, -row_width(islands) / 2, base, kind, islands, bulk, sd_nets, gate_nets)
         return top
 
     # SR latch pull-downs and second buffer stages, enable and clock inverters and the tail
-    # parking switches between the halves
+    # parking switches
     q_half = [device(0.84, 0.15, ["vss", "q"], "enb"), device(0.84, 0.15, ["vss", "q"], "qb"),
               device(0.84, 0.15, ["vss", "q"], "reset"), device(0.42, 0.15, ["vss", "reset"], "resetb")]
     qb_half = [device(0.42, 0.15, ["set", "vss"], "setb"), device(0.84, 0.15, ["qb", "qbm"], "set"),
@@ -51,58 +82,97 @@ def comp(layout):
                 "clkb", "tailgate"],
                ["resetb", "setb", "reset", "set", "qb", "q", "enb", "en", "clk"])
 
-    # The latch rows are drawn as two halves, the n half the mirror image of the p half with its
-    # terminal tracks at the same heights. Each half's lp and ln gate lines run across both
-    # halves, lp nearest the devices in one row and ln in the other, so the two latch nodes see
-    # the same wiring. A p or n net's mismatch in capacitance here is an offset.
-    def halves(base, kind, half, bulk, sd_nets, gate_nets):
-        gap = 3.8
-        mos_row(sheet, -gap / 2 - row_width(half), base, kind, half, bulk, sd_nets, gate_nets)
-        _, _, top = mos_row(sheet, gap / 2, base, kind, mirrored(half), bulk,
-                            [SWAP.get(net, net) for net in sd_nets], gate_nets)
+    # Differential core: the p half is drawn once into its own cell, left of the axis at x = 0,
+    # and placed twice, the second time mirrored, which makes it the n half. Shared tracks run
+    # to the axis. A p half holds its twin's pieces too (the cross-coupled gates, and the B
+    # fingers of the input pair), named with a far_ prefix, and the crossings join them.
+    half = Sheet(layout, "comp_half", WIDTHS)
+    drawn = {}
+
+    def half_row(base, kind, islands, bulk, sd_nets, gate_nets):
+        before = {net: len(pieces) for net, pieces in half.tracks.items()}
+        x0 = -GAP - 1.3 - row_width(islands)
+        _, _, top = mos_row(half, x0, base, kind, islands, bulk, sd_nets, gate_nets)
+        for net in [net for net in half.tracks if net.startswith("shield")]:
+            half.tracks.setdefault("vss", []).extend(half.tracks.pop(net))
+        for net, pieces in half.tracks.items():
+            for piece in pieces[before.get(net, 0):]:
+                drawn.setdefault(net, []).append((piece, top))
         return top
 
     # latch pull-downs, reset switches and first buffer stages
-    half = [device(0.42, 0.5, ["vss", "resetb"], "lp"), device(0.42, 0.15, ["fp", "vss", "lp"], "clkb", 2),
-            device(1.0, 0.15, ["vss", "lp"], "ln")]
-    base = halves(base + 0.6, "n", half, "vss", ["lp", "fp", "resetb", "vss"], ["lp", "clkb", "ln"])
+    islands = [device(0.42, 0.5, ["vss", "resetb"], "lp"), device(0.42, 0.15, ["fp", "vss", "lp"], "clkb", 2),
+               device(1.0, 0.15, ["vss", "lp"], "far_ln")]
+    latch_low = base + 0.6
+    base = half_row(latch_low, "n", islands, "vss", ["lp", "fp", "resetb", "vss"], ["lp", "clkb", "far_ln", "shield"])
+    latch_zone = base + 0.3
+    base = latch_zone + ZONE
 
     # latch pull-ups and first buffer stages
-    half = [device(1.0, 0.18, ["vdd", "resetb"], "lp"), device(1.0, 0.18, ["fp", "lp"], "ln")]
-    base = halves(base + 0.6, "p", half, "vdd", ["lp", "fp", "resetb", "vdd"], ["ln", "lp"])
+    islands = [device(1.0, 0.18, ["vdd", "resetb"], "lp"), device(1.0, 0.18, ["fp", "lp"], "far_ln")]
+    base = half_row(base, "p", islands, "vdd", ["lp", "fp", "resetb", "vdd"], ["far_ln", "lp", "shield"])
+    latch_high = base
 
-    # Input pair in its own well on the tail, AA BBBB AA between dummies whose every terminal is
-    # on tail. Each drain is shared by two fingers and has tail on both sides. The inputs come in
-    # on the top tracks with a vss line on each side, and the tail row above
-    # brings its static tracks nearest them.
-    fingers = "AABBBBAA"
-    drains = {"A": "fp", "B": "fn"}
-    terms = ["tail"]
-    for k in range(0, len(fingers), 2):
-        terms += [drains[fingers[k]], "tail"]
-    gates = ["inp" if side == "A" else "inn" for side in fingers]
-    pair = dict(w=0.5, l=0.35, terms=terms, gates=gates, lvt=True)
+    # Input pair in its own well on the tail: A B B A on this side and B A A B on the other, so
+    # that the two sides have one centroid. Each island holds an A and a B finger on a common
+    # tail source, and a dummy with every terminal on tail closes the row.
+    pair_zone = base + 0.3
+    base = pair_zone + ZONE
+    ab = dict(w=0.5, l=0.35, terms=["fp", "tail", "far_fn"], gates=["inp", "far_inn"], lvt=True)
+    ba = dict(w=0.5, l=0.35, terms=["far_fn", "tail", "fp"], gates=["far_inn", "inp"], lvt=True)
     dummy = dict(w=0.5, l=0.35, terms=["tail", "tail"], gates=["tail"], lvt=True)
-    # A second tail track above fp gives fp and fn the same neighbours and the same crossings,
-    # and a vss track keeps the tail off the latch row below.
-    base = row(base + 0.6, "p", [dummy, pair, dummy], "tail", ["tail_upper", "fp", "fn", "tail", "vss"],
-               ["vss", "inp", "shield_middle", "inn", "shield_top", "tail"])
-    sheet.tracks["tail"] += sheet.tracks.pop("tail_upper")
-    for shield in ("shield_middle", "shield_top"):
-        sheet.tracks["vss"] += sheet.tracks.pop(shield)
+    pair_low = base
+    base = half_row(base, "p", [dummy, ab, ba], "tail", ["fp", "far_fn", "tail", "vss"],
+                    ["vss", "inp", "shield", "far_inn", "tail", "shield_top"])
+    input_zone = base + 0.3
+    base = input_zone + ZONE
 
-    # tail current limit and switch
+    # shared tracks to the axis, own tracks to their crossing column, far pieces to theirs
+    crossed = {"lp": (latch_low, latch_high), "fp": (pair_low, input_zone), "inp": (pair_low, input_zone)}
+    heights = {}
+    for net, pieces in drawn.items():
+        for (y, x1, x2, width), top in pieces:
+            if net in SHARED:
+                half.box("met2", x2, y - width / 2, 0.0, y + width / 2)
+            elif net.startswith("far_"):
+                half.box("met2", x2, y - width / 2, -FAR + 0.25, y + width / 2)
+                heights.setdefault(net, []).append(y)
+            elif net in crossed and crossed[net][0] <= y <= crossed[net][1]:
+                half.box("met2", x2, y - width / 2, -OWN + 0.25, y + width / 2)
+                heights.setdefault(net, []).append(y)
+    sheet.cell.insert(db.DCellInstArray(half.cell.cell_index(), db.DTrans()))
+    sheet.cell.insert(db.DCellInstArray(half.cell.cell_index(), db.DTrans(db.DTrans.M90)))
+
+    crossing(sheet, heights["lp"], heights["far_ln"], latch_zone)
+    crossing(sheet, heights["fp"], heights["far_fn"], pair_zone)
+    crossing(sheet, heights["inp"], heights["far_inn"], input_zone)
+
+    # The core's tracks join the sheet's, the n half's as the mirror image of the p half's.
+    for net, pieces in half.tracks.items():
+        if net.startswith("far_"):
+            continue
+        for y, x1, x2, width in pieces:
+            if net in SHARED:
+                sheet.tracks.setdefault(net, []).append([y, x1, -x1, width])
+            else:
+                sheet.tracks.setdefault(net, []).append([y, x1, x2, width])
+                sheet.tracks.setdefault(SWAP[net], []).append([y, -x2, -x1, width])
+
+    # tail current limit and switch, over a vss track that keeps the tail row off the inputs
     islands = [device(0.42, 0.18, ["vdd", "ibias"], "en"), device(4.0, 1.0, ["ibias", "vdd"], "ibias"),
                device(8.0, 1.0, ["vdd", "limit", "vdd"], "ibias", 2), device(2.0, 0.18, ["limit", "tail"], "tailgate")]
-    base = row(base + 0.6, "p", islands, "vdd", ["limit", "tail", "ibias", "vdd"], ["ibias", "en", "tailgate"])
+    base = row(base, "p", islands, "vdd", ["limit", "tail", "ibias", "vdd", "vss"], ["ibias", "en", "tailgate"])
 
-    # Columns, each half's nets at mirrored places, shared nets outside them.
-    # The clocked and tail nets keep their columns outside the latch and input rows, so that
-    # they cross the p and n tracks nowhere but on the full-width lines.
-    spines(sheet, -0.65, ["fp", "lp", "resetb", "reset", "q", "vdd", "en", "tail", "clk", "ibias"])
-    spines(sheet, 0.65, ["fn", "ln", "setb", "set", "qb", "vss", "enb", "limit", "clkb", "tailgate"], direction=1)
+    # Columns outside everything, each p net at the mirror place of its n twin and every shared
+    # net on both sides. The clocked nets and the tail move with every edge, so they must be
+    # seen alike from both halves.
+    edge = max(max(piece[2] for piece in pieces) for pieces in sheet.tracks.values()) + 0.6
+    shared = ["vdd", "vss", "clkb", "tail", "clk", "tailgate", "limit", "ibias"]
+    spines(sheet, -edge, ["fp", "resetb", "reset", "q"] + shared + ["en"])
+    spines(sheet, edge, ["fn", "setb", "set", "qb"] + shared + ["enb"], direction=1)
 
     # ports, and the inner nets that the power-down bench reads
     for net in ["vdd", "vss", "en", "clk", "inp", "inn", "q", "qb", "ibias", "lp", "ln", "set", "reset"]:
         sheet.port(net)
+    sheet.cell.flatten(-1, True)
     return sheet
