@@ -28,7 +28,7 @@ def crossing(sheet, own, far, zone):
     the heights of its twin's far pieces in that half, stretched to -FAR. The two bridges of each
     net cross the axis once on met2 and once on met4, so both nets see the same crossing.
     """
-    low, high = zone + ZONE / 2 - 0.4, zone + ZONE / 2 + 0.4
+    low, high = zone + 0.75, zone + 1.55
     for sign, spans in ((-1, own), (1, own)):
         ys = spans + [low, high]
         sheet.box("met3", sign * OWN - 0.25, min(ys) - 0.25, sign * OWN + 0.25, max(ys) + 0.25)
@@ -50,37 +50,34 @@ def crossing(sheet, own, far, zone):
 
 
 def comp(layout):
-    sheet = Sheet(layout, "comp", dict(WIDTHS, tail_upper=0.6))
+    sheet = Sheet(layout, "comp", WIDTHS)
 
     def row(base, kind, islands, bulk, sd_nets, gate_nets):
         _, _, top = mos_row(sheet, -row_width(islands) / 2, base, kind, islands, bulk, sd_nets, gate_nets)
         return top
 
-    # SR latch pull-downs and second buffer stages, enable and clock inverters and the tail
-    # parking switches
-    q_half = [device(0.84, 0.15, ["vss", "q"], "enb"), device(0.84, 0.15, ["vss", "q"], "qb"),
-              device(0.84, 0.15, ["vss", "q"], "reset"), device(0.42, 0.15, ["vss", "reset"], "resetb")]
-    qb_half = [device(0.42, 0.15, ["set", "vss"], "setb"), device(0.84, 0.15, ["qb", "qbm"], "set"),
-               device(0.84, 0.15, ["qb", "vss"], "q"), device(0.84, 0.15, ["qbm", "vss"], "en")]
+    # SR latch pull-downs, enable and clock inverters and the tail parking switches
+    q_half = [device(1.68, 0.15, ["vss", "q"], "enb"), device(1.68, 0.15, ["vss", "q"], "qb"),
+              device(1.68, 0.15, ["vss", "q"], "reset")]
+    qb_half = [device(1.68, 0.15, ["qb", "qbm"], "set"), device(1.68, 0.15, ["qb", "vss"], "q"),
+               device(1.68, 0.15, ["qbm", "vss"], "en")]
     middle = [device(0.42, 0.15, ["limit", "vss"], "enb"), device(0.42, 0.15, ["vss", "enb"], "en"),
               device(0.84, 0.15, ["vss", "clkb"], "clk"), device(0.42, 0.15, ["tailgate", "vss"], "clk"),
               device(0.42, 0.15, ["tailgate", "vss"], "enb"), device(0.42, 0.15, ["vss", "tail"], "enb")]
     base = row(0.0, "n", q_half + middle + qb_half, "vss",
-               ["vss", "q", "qb", "reset", "set", "resetb", "setb", "qbm", "enb", "clkb", "tailgate", "limit",
-                "tail"],
-               ["resetb", "setb", "reset", "set", "qb", "q", "enb", "en", "clk"])
+               ["vss", "q", "qb", "reset", "set", "qbm", "enb", "clkb", "tailgate", "limit", "tail"],
+               ["reset", "set", "qb", "q", "enb", "en", "clk"])
 
-    # SR latch pull-ups and second buffer stages
-    q_half = [device(1.5, 0.18, ["vdd", "qs1"], "enb"), device(1.5, 0.18, ["qs1", "qs2"], "qb"),
-              device(1.5, 0.18, ["qs2", "q"], "reset"), device(0.84, 0.18, ["vdd", "reset"], "resetb")]
-    qb_half = [device(0.84, 0.18, ["set", "vdd"], "setb"), device(1.5, 0.18, ["vdd", "qbs"], "set"),
-               device(1.5, 0.18, ["qb", "qbs"], "q"), device(1.5, 0.18, ["qbs", "vdd"], "en")]
+    # SR latch pull-ups
+    q_half = [device(3.0, 0.18, ["vdd", "qs1"], "enb"), device(3.0, 0.18, ["qs1", "qs2"], "qb"),
+              device(3.0, 0.18, ["qs2", "q"], "reset")]
+    qb_half = [device(3.0, 0.18, ["vdd", "qbs"], "set"), device(3.0, 0.18, ["qb", "qbs"], "q"),
+               device(3.0, 0.18, ["qbs", "vdd"], "en")]
     middle = [device(0.84, 0.18, ["vdd", "enb"], "en"), device(1.68, 0.18, ["vdd", "clkb"], "clk"),
               device(1.68, 0.18, ["tgstack", "vdd"], "clk"), device(1.68, 0.18, ["tailgate", "tgstack"], "enb")]
     base = row(base + 0.6, "p", q_half + middle + qb_half, "vdd",
-               ["vdd", "q", "qb", "reset", "set", "resetb", "setb", "qs1", "qs2", "qbs", "tgstack", "enb",
-                "clkb", "tailgate"],
-               ["resetb", "setb", "reset", "set", "qb", "q", "enb", "en", "clk"])
+               ["vdd", "q", "qb", "reset", "set", "qs1", "qs2", "qbs", "tgstack", "enb", "clkb", "tailgate"],
+               ["reset", "set", "qb", "q", "enb", "en", "clk"])
 
     # Differential core: the p half is drawn once into its own cell, left of the axis at x = 0,
     # and placed twice, the second time mirrored, which makes it the n half. Shared tracks run
@@ -100,17 +97,20 @@ def comp(layout):
                 drawn.setdefault(net, []).append((piece, top))
         return top
 
-    # latch pull-downs, reset switches and first buffer stages
-    islands = [device(0.42, 0.5, ["vss", "resetb"], "lp"), device(0.42, 0.15, ["fp", "vss", "lp"], "clkb", 2),
-               device(1.0, 0.15, ["vss", "lp"], "far_ln")]
+    # latch pull-downs, reset switches and both buffer stages
+    islands = [device(0.84, 0.15, ["reset", "vss"], "resetb"), device(0.84, 0.5, ["vss", "resetb"], "lp"),
+               device(0.42, 0.15, ["fp", "vss", "lp"], "clkb", 2), device(2.0, 0.15, ["vss", "lp"], "far_ln")]
     latch_low = base + 0.6
-    base = half_row(latch_low, "n", islands, "vss", ["lp", "fp", "resetb", "vss"], ["lp", "clkb", "far_ln", "shield"])
+    base = half_row(latch_low, "n", islands, "vss", ["lp", "fp", "resetb", "reset", "vss"],
+                    ["resetb", "lp", "clkb", "far_ln", "shield"])
     latch_zone = base + 0.3
     base = latch_zone + ZONE
 
-    # latch pull-ups and first buffer stages
-    islands = [device(1.0, 0.18, ["vdd", "resetb"], "lp"), device(1.0, 0.18, ["fp", "lp"], "far_ln")]
-    base = half_row(base, "p", islands, "vdd", ["lp", "fp", "resetb", "vdd"], ["far_ln", "lp", "shield"])
+    # latch pull-ups and both buffer stages
+    islands = [device(1.68, 0.18, ["reset", "vdd"], "resetb"), device(2.0, 0.18, ["vdd", "resetb"], "lp"),
+               device(2.0, 0.18, ["fp", "lp"], "far_ln")]
+    base = half_row(base, "p", islands, "vdd", ["lp", "fp", "resetb", "reset", "vdd", "shield"],
+                    ["resetb", "far_ln", "lp", "shield"])
     latch_high = base
 
     # Input pair in its own well on the tail: A B B A on this side and B A A B on the other, so
@@ -122,7 +122,7 @@ def comp(layout):
     ba = dict(w=0.5, l=0.35, terms=["far_fn", "tail", "fp"], gates=["far_inn", "inp"], lvt=True)
     dummy = dict(w=0.5, l=0.35, terms=["tail", "tail"], gates=["tail"], lvt=True)
     pair_low = base
-    base = half_row(base, "p", [dummy, ab, ba], "tail", ["fp", "far_fn", "tail", "vss"],
+    base = half_row(base, "p", [dummy, ab, ba], "tail", ["fp", "far_fn", "tail", "shield"],
                     ["vss", "inp", "shield", "far_inn", "tail", "shield_top"])
     input_zone = base + 0.3
     base = input_zone + ZONE
@@ -160,8 +160,9 @@ def comp(layout):
 
     # tail current limit and switch, over a vss track that keeps the tail row off the inputs
     islands = [device(0.42, 0.18, ["vdd", "ibias"], "en"), device(4.0, 1.0, ["ibias", "vdd"], "ibias"),
-               device(8.0, 1.0, ["vdd", "limit", "vdd"], "ibias", 2), device(2.0, 0.18, ["limit", "tail"], "tailgate")]
-    base = row(base, "p", islands, "vdd", ["limit", "tail", "ibias", "vdd", "vss"], ["ibias", "en", "tailgate"])
+               device(8.0, 1.0, ["vdd"] + ["limit", "vdd"] * 3, "ibias", 6), device(2.0, 0.18, ["limit", "tail"], "tailgate")]
+    base = row(base, "p", islands, "vdd", ["limit", "tail", "ibias", "vdd", "shield"], ["ibias", "en", "tailgate"])
+    sheet.tracks["vss"] += sheet.tracks.pop("shield")
 
     # Columns outside everything, each p net at the mirror place of its n twin and every shared
     # net on both sides. The clocked nets and the tail move with every edge, so they must be
