@@ -9,44 +9,51 @@ SWAP.update({value: key for key, value in SWAP.items()})
 # nets that the core's two halves share, drawn up to the axis from both sides
 SHARED = {"vdd", "vss", "tail", "clkb"}
 
-# crossing columns, from the axis: the own net of a half at OWN, its twin's far pieces at FAR
-OWN, FAR = 0.75, 2.05
+# Crossing columns, from the axis: the own net of a half at the first place, its twin's far
+# pieces at the second. The pair's columns lie outside the latch's, so that they can run on
+# below the pair's crossing.
+LATCH_COLUMNS = (0.55, 2.15)
+PAIR_COLUMNS = (1.35, 2.95)
 GAP = 2.6
 ZONE = 3.0
 
-WIDTHS = {"vdd": 0.8, "vss": 0.8, "tail": 0.6}
+WIDTHS = {"vdd": 0.8, "vss": 0.8, "tail": 0.6, "shield": 1.2, "shield_top": 1.2}
 
 
 def device(w, l, terms, gate, fingers=1):
     return dict(w=w, l=l, terms=terms, gates=[gate] * fingers)
 
 
-def crossing(sheet, own, far, zone):
+def crossing(sheet, own, far, zone, columns, centred=False):
     """Join each half's net to the pieces of it that lie in the other half.
 
-    own holds the heights of the net's tracks in its own (left) half, stretched to -OWN, and far
-    the heights of its twin's far pieces in that half, stretched to -FAR. The two bridges of each
-    net cross the axis once on met2 and once on met4, so both nets see the same crossing.
+    own holds the heights of the net's tracks in its own (left) half, stretched to its column, and
+    far the heights of its twin's far pieces in that half. The two bridges of each net cross the
+    axis once on met2 and once on met4, so both nets see the same crossing. Centred columns run
+    as far below the bridges as above them, which keeps a net's met2 bridge under a column as
+    much as its twin's.
     """
-    low, high = zone + 0.75, zone + 1.55
-    for sign, spans in ((-1, own), (1, own)):
+    centre = zone - 0.35 + ZONE / 2
+    low, high = centre - 0.4, centre + 0.4
+    own_x, far_x = columns
+    for x, spans in ((own_x, own), (far_x, far)):
         ys = spans + [low, high]
-        sheet.box("met3", sign * OWN - 0.25, min(ys) - 0.25, sign * OWN + 0.25, max(ys) + 0.25)
-        for y in spans:
-            sheet.via("via2", sign * OWN, y)
-    for sign, spans in ((1, far), (-1, far)):
-        ys = spans + [low, high]
-        sheet.box("met3", sign * FAR - 0.25, min(ys) - 0.25, sign * FAR + 0.25, max(ys) + 0.25)
-        for y in spans:
-            sheet.via("via2", sign * FAR, y)
+        bottom, top = min(ys) - 0.25, max(ys) + 0.25
+        if centred:
+            reach = max(top - centre, centre - bottom)
+            bottom, top = centre - reach, centre + reach
+        for sign in (-1, 1):
+            sheet.box("met3", sign * x - 0.25, bottom, sign * x + 0.25, top)
+            for y in spans:
+                sheet.via("via2", sign * x, y)
 
     # net: met2 low, met4 high; its twin the other way round
     for sign, (first, second) in ((-1, ("met2", "met4")), (1, ("met4", "met2"))):
         for layer, y in ((first, low), (second, high)):
-            sheet.box(layer, sign * OWN, y - 0.2, -sign * FAR, y + 0.2)
+            sheet.box(layer, sign * own_x, y - 0.2, -sign * far_x, y + 0.2)
             cut = "via2" if layer == "met2" else "via3"
-            sheet.via(cut, sign * OWN, y)
-            sheet.via(cut, -sign * FAR, y)
+            sheet.via(cut, sign * own_x, y)
+            sheet.via(cut, -sign * far_x, y)
 
 
 def comp(layout):
@@ -128,24 +135,28 @@ def comp(layout):
     base = input_zone + ZONE
 
     # shared tracks to the axis, own tracks to their crossing column, far pieces to theirs
-    crossed = {"lp": (latch_low, latch_high), "fp": (pair_low, input_zone), "inp": (pair_low, input_zone)}
+    crossed = {"lp": ("far_ln", latch_low, latch_high, LATCH_COLUMNS),
+               "fp": ("far_fn", pair_low, input_zone, PAIR_COLUMNS),
+               "inp": ("far_inn", pair_low, input_zone, LATCH_COLUMNS)}
+    ends = {}
+    for net, (far, low, high, (own_x, far_x)) in crossed.items():
+        ends[net] = (low, high, own_x)
+        ends[far] = (low, high, far_x)
     heights = {}
     for net, pieces in drawn.items():
         for (y, x1, x2, width), top in pieces:
             if net in SHARED:
                 half.box("met2", x2, y - width / 2, 0.0, y + width / 2)
-            elif net.startswith("far_"):
-                half.box("met2", x2, y - width / 2, -FAR + 0.25, y + width / 2)
-                heights.setdefault(net, []).append(y)
-            elif net in crossed and crossed[net][0] <= y <= crossed[net][1]:
-                half.box("met2", x2, y - width / 2, -OWN + 0.25, y + width / 2)
+            elif net in ends and ends[net][0] <= y <= ends[net][1]:
+                if x2 < -ends[net][2] + 0.25:
+                    half.box("met2", x2, y - width / 2, -ends[net][2] + 0.25, y + width / 2)
                 heights.setdefault(net, []).append(y)
     sheet.cell.insert(db.DCellInstArray(half.cell.cell_index(), db.DTrans()))
     sheet.cell.insert(db.DCellInstArray(half.cell.cell_index(), db.DTrans(db.DTrans.M90)))
 
-    crossing(sheet, heights["lp"], heights["far_ln"], latch_zone)
-    crossing(sheet, heights["fp"], heights["far_fn"], pair_zone)
-    crossing(sheet, heights["inp"], heights["far_inn"], input_zone)
+    crossing(sheet, heights["lp"], heights["far_ln"], latch_zone, LATCH_COLUMNS)
+    crossing(sheet, heights["fp"], heights["far_fn"], pair_zone, PAIR_COLUMNS, centred=True)
+    crossing(sheet, heights["inp"], heights["far_inn"], input_zone, LATCH_COLUMNS)
 
     # The core's tracks join the sheet's, the n half's as the mirror image of the p half's.
     for net, pieces in half.tracks.items():
