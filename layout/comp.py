@@ -105,8 +105,8 @@ def comp(layout):
         return top
 
     # latch pull-downs, reset switches and both buffer stages
-    islands = [device(0.84, 0.15, ["reset", "vss"], "resetb"), device(0.84, 0.5, ["vss", "resetb"], "lp"),
-               device(0.42, 0.15, ["fp", "vss", "lp"], "clkb", 2), device(2.0, 0.15, ["vss", "lp"], "far_ln")]
+    islands = [device(0.84, 0.15, ["vss", "reset", "vss"], "resetb", 2), device(0.84, 0.5, ["vss", "resetb"], "lp"),
+               device(0.42, 0.15, ["fp", "vss", "lp"], "clkb", 2), device(2.0, 0.15, ["vss", "lp", "vss"], "far_ln", 2)]
     latch_low = base + 0.6
     base = half_row(latch_low, "n", islands, "vss", ["lp", "fp", "resetb", "reset", "vss"],
                     ["resetb", "lp", "clkb", "far_ln", "shield"])
@@ -114,8 +114,8 @@ def comp(layout):
     base = latch_zone + ZONE
 
     # latch pull-ups and both buffer stages
-    islands = [device(1.68, 0.18, ["reset", "vdd"], "resetb"), device(2.0, 0.18, ["vdd", "resetb"], "lp"),
-               device(2.0, 0.18, ["fp", "lp"], "far_ln")]
+    islands = [device(1.68, 0.18, ["vdd", "reset", "vdd"], "resetb", 2), device(2.0, 0.18, ["vdd", "resetb"], "lp"),
+               device(2.0, 0.18, ["fp", "lp", "fp"], "far_ln", 2)]
     base = half_row(base, "p", islands, "vdd", ["lp", "fp", "resetb", "reset", "vdd", "shield"],
                     ["resetb", "far_ln", "lp", "shield"])
     latch_high = base
@@ -171,7 +171,7 @@ def comp(layout):
 
     # tail current limit and switch, over a vss track that keeps the tail row off the inputs
     islands = [device(0.42, 0.18, ["vdd", "ibias"], "en"), device(4.0, 1.0, ["ibias", "vdd"], "ibias"),
-               device(8.0, 1.0, ["vdd"] + ["limit", "vdd"] * 3, "ibias", 6), device(2.0, 0.18, ["limit", "tail"], "tailgate")]
+               device(8.0, 1.0, ["vdd"] + ["limit", "vdd"] * 4, "ibias", 8), device(2.0, 0.18, ["limit", "tail"], "tailgate")]
     base = row(base, "p", islands, "vdd", ["limit", "tail", "ibias", "vdd", "shield"], ["ibias", "en", "tailgate"])
     sheet.tracks["vss"] += sheet.tracks.pop("shield")
 
