@@ -117,7 +117,7 @@ def comp(layout):
     islands = [device(1.68, 0.18, ["vdd", "reset", "vdd"], "resetb", 2), device(2.0, 0.18, ["vdd", "resetb"], "lp"),
                device(2.0, 0.18, ["fp", "lp", "fp"], "far_ln", 2)]
     base = half_row(base, "p", islands, "vdd", ["lp", "fp", "resetb", "reset", "vdd", "shield"],
-                    ["resetb", "far_ln", "lp", "shield"])
+                    ["far_ln", "shield_middle", "lp", "resetb", "shield"])
     latch_high = base
 
     # Input pair in its own well on the tail: A B B A on this side and B A A B on the other, so
