@@ -101,7 +101,7 @@ def comp(layout):
             half.tracks.setdefault("vss", []).extend(half.tracks.pop(net))
         for net, pieces in half.tracks.items():
             for piece in pieces[before.get(net, 0):]:
-                drawn.setdefault(net, []).append((piece, top))
+                drawn.setdefault(net, []).append(piece)
         return top
 
     # latch pull-downs, reset switches and both buffer stages
@@ -144,7 +144,7 @@ def comp(layout):
         ends[far] = (low, high, far_x)
     heights = {}
     for net, pieces in drawn.items():
-        for (y, x1, x2, width), top in pieces:
+        for y, x1, x2, width in pieces:
             if net in SHARED:
                 half.box("met2", x2, y - width / 2, 0.0, y + width / 2)
             elif net in ends and ends[net][0] <= y <= ends[net][1]:
