@@ -547,11 +547,18 @@ def rnet(layout, name, unit_l, units):
 
 
 def main():
+    from comp import comp
+
     os.makedirs("build/gds", exist_ok=True)
-    for name in ("ota1", "ota2", "rnet1", "rnet2"):
+    for name in ("ota1", "ota2", "rnet1", "rnet2", "comp"):
         layout = db.Layout()
         layout.dbu = 0.001
-        sheet = ota(layout, name, OTA_SIZES[name]) if name in OTA_SIZES else rnet(layout, name, **RNET_SIZES[name])
+        if name in OTA_SIZES:
+            sheet = ota(layout, name, OTA_SIZES[name])
+        elif name in RNET_SIZES:
+            sheet = rnet(layout, name, **RNET_SIZES[name])
+        else:
+            sheet = comp(layout)
         layout.write(f"build/gds/{sheet.cell.name}.gds")
 
 
