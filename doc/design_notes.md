@@ -496,3 +496,55 @@ While rnet2 was drawn, one model run at tt gave no dynamic range, because the sw
 3.05 dB against the 3 dB that the script allows. The next run read 85.9 dB. Those short sweep records sit close to
 that bound (2.87 dB at ss in another run), which is record scatter rather than a change in the design.
 
+## Comparator drawn
+
+The comparator's tail jumps by about 1 V at each rising clock edge, so any difference between the p and n nodes
+(fp and fn, lp and ln, the buffers, q and qb) in their coupling to tail, the clocks or the supplies becomes an input
+offset, about 12 uV for 0.001 fF more on fp. The first layout ran full-width tracks with the p and n nets at
+different heights and the shared nets' columns on one side. Extracted, it had 4.4 mV of built-in offset at tt (3.0
+at ss, 5.9 at ff), against 0.006 mV on the schematic, so q never flipped at 1 mV, no comparator row printed a
+figure, and the model's staircase (+-0.8 mV) found no threshold. The same netlist with every coupling set equal to
+its mirror twin read 0.006 mV. Seven rearrangements of that layout read 31, 16, 13, 13, 19, 4.4 and 4.9 mV.
+
+The core is now one half drawn once and placed twice, the second copy mirrored: the input pair as A B B A | B A A
+B, the reset switches, the latch and both buffer stages. A mirror image still can't avoid one crossing on the axis
+for the cross-coupled latch and for the common-centroid pair, so each crossing (lp/ln, fp/fn, inp/inn) is
+balanced, one met2 and one met4 bridge a net between equal vss tracks, with the columns running as far below the
+bridges as above. One slip is worth keeping. The pair's crossing columns first ran only upwards from their bridges,
+so the net whose met2 bridge lay under them had 0.01 fF more to vss, which gave 0.2 mV. The SR latch and the clock,
+enable and tail logic are not mirrored, because the SR latch itself is not symmetric, and sit below and above the
+core behind vss tracks. Extracted at tt, fp and fn now differ by 0.007 fF of total capacitance and lp and ln by less
+than 0.0001 fF, and the cell bench finds the threshold within its 12 uV step of zero.
+
+The wiring also slowed the decision. About 24 fF on each latch node with the tail limited to 20 uA took a 1 mV
+decision at ss from 3.4 ns (schematic) to 15 ns, against 10 ns allowed. The latch is now 4 um in two fingers, the
+second buffer stages and the SR latch are doubled, the second stages sit in the mirrored core (resetb from 30 to
+17 fF), and the tail limit is 16 times the bias unit, about 80 uA while the clock is high. The attempts, offset at
+tt and decision at 1 mV of overdrive at ss from the cell bench (`signoff run signoff/core.toml`):
+
+| Layout | Offset, tt | Decision, ss |
+|---|---|---|
+| first layout, couplings set equal in its netlist | 4.4 mV | 11.4 ns |
+| mirrored core, first sizes | 0.494 mV | 14.99 ns |
+| buffers in the core, devices doubled | 0.458 mV | 13.28 ns |
+| tail limit 8x | 0.568 mV | 10.37 ns |
+| tail limit 12x, vss shields on both sides of each crossing | 0.214 mV | 9.82 ns |
+| pair crossing on its own columns, centred | -0.006 mV | 10.18 ns |
+| tail limit 16x, second buffers doubled | -0.006 mV | 9.85 ns |
+| latch at 4 um | -0.006 mV | 9.45 ns |
+| final, a shield between the latch's gate track and lp | 0.006 mV | 9.36 ns |
+
+The cell bench times the decision at 1 mV either side of the threshold that it finds first, since a 1 mV input
+about zero is no overdrive at all for a comparator with tens of millivolts of random offset (3 sigma of 37.8 mV
+over 50 extracted samples, from its 0.5 um input devices).
+
+The comparator bench of the modulator (`signoff sim signoff/hursd2.toml comp --corner tt,ss,ff`) now reads
+decisions of 5.44, 9.69 and 3.96 ns at tt, ss and ff, all under 10 ns, and kickback of 0.94, 0.07 and 1.50 mV. Its
+search for the smallest input resolved reads 100 uV at tt and ss and 10 uV at ff, against the 10 uV row. At tt a 10
+uV input always came out high. A search outside sign-off in 0.1 uV steps (copies of the tt deck under plain
+ngspice in the kit's compatibility mode) put the threshold at +7.5 uV, 2.0 uV with every p and n coupling of the
+core set equal, +25 uV with only the fp/fn couplings equal and -16 uV with only the lp/ln couplings equal, so the
+two remaining crossings partly cancel. The row stays on the pending list with its best figure. A built-in offset
+of 7 uV is far below the random one and costs the loop nothing, but the row asks for decisions at 10 uV about
+zero, and closing it needs the fp/fn crossing balanced below 0.001 fF and a mirrored SR latch.
+
