@@ -315,3 +315,20 @@ those parts. The rest of this table was met while drawing the second integrator 
      - minor
      - Nodesets on OTA2's first-stage outputs and tail in its own deck.
      - ``ota2_dc_gain``, ``ota2_ugf``
+   * - V5
+     - The drawn comparator had millivolts of offset from its wiring
+     - The tail jumps by about 1 V at each rising edge, and the first layout coupled fp, lp and their twins to it
+       unequally. Extracted, the comparator read 4.4 mV of built-in offset at tt against 0.006 mV on the
+       schematic, so no decision at 1 mV went its input's way and the model's staircase found no threshold.
+     - serious
+     - The core drawn as one half and its mirror image, each crossing on the axis balanced on met2 and met4, the
+       latch and tail sized for the extracted wiring. About 7 uV remains, which misses the 10 uV resolve row at
+       tt and ss (on the pending list).
+     - ``comp_cell_decision``, ``comp_cell_offset``, ``comp_decision``, ``comp_resolve``
+   * - V6
+     - A decision stall at the falling edge cost the DC estimate a whole count
+     - With OTA2 and rnet2 extracted, one decision at tt and +0.5 of full scale stalled for 98 ns under the 10 ns
+       step limit and crossed the falling edge, and ``dc_error`` read 8.0e-3 against 2.5e-3.
+     - serious
+     - Decision breakpoints in the modulator rig, as the sine record had them. The run read -2.7e-5 at that point.
+     - ``dc_error``, ``density``
