@@ -548,3 +548,25 @@ two remaining crossings partly cancel. The row stays on the pending list with it
 of 7 uV is far below the random one and costs the loop nothing, but the row asks for decisions at 10 uV about
 zero, and closing it needs the fp/fn crossing balanced below 0.001 fF and a mirrored SR latch.
 
+## CI run time with the second integrator and the comparator drawn
+
+The pinned CI run of bb2e5e1 took 2987 s of wall time and 5735 s of CPU, against 444.6 and 387.8 s for a180eb7's
+tt `mod` run side by side on an eighth CPU, 13.8 mod-units and over the 12 allowed. The nine agreement runs are
+gone (3.57 units in the run of 25985d1), but the nine `mod` runs took 3221 s, 358 s a run, against 107 s in that
+run. Each `mod` run also makes the model's block decks, 33 s of it.
+
+Runs of the tt `mod` at input 0, each pinned to a CPU of its own while other work ran on the rest of the machine:
+
+| Tree | CPU s |
+|---|---|
+| bb2e5e1, as in CI (from its run folder) | 384 |
+| bb2e5e1 with the comparator simulated from its schematic | 330 |
+| bb2e5e1 without the decision breakpoints | 351 |
+
+So the breakpoints cost about a tenth and the extracted comparator about a seventh. The rest came with the
+extracted OTA2 and rnet2. Before they were drawn, nine runs two at a time on a shared machine took 189 s a run, and
+after it, five at a time, 253 s without and 306 s with the breakpoints, none of them pinned. That step has not been
+timed side by side yet, and it stays on the pending list with the CI time. What to try next: the transient's cost
+on the extracted OTA2 and rnet2 alone, the comparator cell bench's 50 offset searches (346 s) at a coarser step,
+and the model's block decks, which repeat at each of the three inputs of a corner.
+
