@@ -112,6 +112,13 @@ def mod(folder, vin_fs):
     figures = mod_figures.figures(data, mod_figures.design_current(ROOT / "benches" / "bias.inc"))
     mod_figures.report(figures)
 
+    # The model takes nominal block parameters. In a mismatch sample the offsets push the noise deck's
+    # integrators off their operating point, which that deck refuses, so the sample stops at the figures.
+    seed = os.environ.get("SIGNOFF_SEED", "")
+    if seed:
+        print(f"mismatch sample {seed}: no density_gap, since the model's block parameters are nominal")
+        return
+
     # the model with this corner's block parameters, woken at the measured wake
     extract.run(folder)
     _, wake = mod_figures.supply_and_wake(data)

@@ -145,8 +145,10 @@ and the klayout module, from requirements.txt), and installs python3-venv with a
 CI (.ci/run) installs what it uses and runs `make test`.
 
 These targets were run from fresh clones with an empty HOME for the drawn second integrator and comparator:
-`make test` (through .ci/run, bb2e5e1), `make typ`, `make model`, `make core`, `make corners` and `make crossings`
-(bb2e5e1), `make model-bench`, `make technique` and `make decim`, which runs the flow (ca3744c, whose model and
+`make test` (through .ci/run, bb2e5e1), `make typ`, `make model`, `make core`, `make picture`, `make corners` and `make crossings`
+(bb2e5e1; `make corners` stopped at its mismatch samples, whose fix is described in doc/design_notes.md, "The mod
+bench in a mismatch sample", and its mismatch step was then rerun for one sample), `make model-bench`, `make
+technique` and `make decim`, which runs the flow (ca3744c, whose model and
 decimator sources are those of bb2e5e1), and `make gds` inside each of them. `make datasheet` ran in the CI clone
 after its run. `make sine` was not run (over an hour of CPU), but the model bench build that stopped it on a fresh
 clone now runs first in `make test`, into an empty folder.

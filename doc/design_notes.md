@@ -570,3 +570,12 @@ timed side by side yet, and it stays on the pending list with the CI time. What 
 on the extracted OTA2 and rnet2 alone, the comparator cell bench's 50 offset searches (346 s) at a coarser step,
 and the model's block decks, which repeat at each of the three inputs of a corner.
 
+## The mod bench in a mismatch sample
+
+`make corners` on a fresh clone of bb2e5e1 stopped at its eight mismatch samples of the modulator at input 0. Each
+sample printed its transistor figures, and then the model's noise deck refused its operating point (x1 sat 1.23 V
+off balance, because OTA1's offset drives the open-loop integrator of that deck to its rail), so every sample
+exited with an error. The model's block decks are meant for the corner's nominal parameters, so in a mismatch
+sample `mod` now stops after the transistor figures and says that it prints no density gap. The agreement row is
+judged on the nominal runs, which are unchanged.
+
