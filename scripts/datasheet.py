@@ -58,7 +58,7 @@ PD_INPUT_V = 0.24
 RUNNING_KOHM = 160.0
 PD_NOMINAL_KOHM = 224.0
 
-# An undrawn cell's area is estimated from its device area and the drawn cell most like it, once that is drawn.
+# An undrawn cell's area is estimated from its device area and the drawn cell most like it.
 ESTIMATE_LIKE = {"dacdrv": "comp", "clkbuf": "comp", "wake": "comp"}
 ESTIMATE_DEFAULT = "ota1"
 
@@ -442,8 +442,6 @@ def area_table(core_report, flow_log, config, root, run):
         if cell in measured:
             continue
         like = ESTIMATE_LIKE.get(cell, ESTIMATE_DEFAULT)
-        if like not in ratios:
-            like = ESTIMATE_DEFAULT
         area = device_area(analog / f"{cell}.spice") * ratios[like]
         estimated += area
         lines.append(f"| {cell} | {area:,.0f} | estimate, device area times {ratios[like]:.1f} ({like}) | |")
@@ -453,7 +451,7 @@ def area_table(core_report, flow_log, config, root, run):
     note = ("An undrawn block is estimated as the sum of W times L over its transistors, resistors and capacitors, "
             "multiplied by the ratio of drawn area to that sum in the drawn cell most like it "
             f"({', '.join(f'{cell} {ratios[cell]:.1f}' for cell in drawn)}). "
-            "The small-device blocks (dacdrv, clkbuf and wake) take the comparator's ratio once it is drawn, "
+            "The small-device blocks (dacdrv, clkbuf and wake) take the comparator's ratio, "
             "because their contacts, wells and spacing outweigh their gates as its do. "
             "The estimate leaves out the wiring between blocks.")
     return "\n".join(lines), note

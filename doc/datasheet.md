@@ -241,7 +241,7 @@ OTA1's differential loop gain in its integrator, on the extracted core at tt (`p
 | wake | 373 | estimate, device area times 85.7 (comp) | |
 | Total | 173,509 | drawn, routed and estimated together | |
 
-An undrawn block is estimated as the sum of W times L over its transistors, resistors and capacitors, multiplied by the ratio of drawn area to that sum in the drawn cell most like it (comp 85.7, ota1 7.1, ota2 7.9, rnet1 4.3, rnet2 5.0). The small-device blocks (dacdrv, clkbuf and wake) take the comparator's ratio once it is drawn, because their contacts, wells and spacing outweigh their gates as its do. The estimate leaves out the wiring between blocks. The drawn cells are pictured below, written by `make picture`: ota1, ota2 and the comparator in the
+An undrawn block is estimated as the sum of W times L over its transistors, resistors and capacitors, multiplied by the ratio of drawn area to that sum in the drawn cell most like it (comp 85.7, ota1 7.1, ota2 7.9, rnet1 4.3, rnet2 5.0). The small-device blocks (dacdrv, clkbuf and wake) take the comparator's ratio, because their contacts, wells and spacing outweigh their gates as its do. The estimate leaves out the wiring between blocks. The drawn cells are pictured below, written by `make picture`: ota1, ota2 and the comparator in the
 top row, rnet1 and rnet2 below them.
 
 ![Drawn cells](cells_layout.png)
