@@ -6,7 +6,11 @@
 * 0.35 together with its 10 ns step limit, and the mod input estimate moves by under 1e-4 of full scale.
 * trtol=15 takes the extracted core's run to 0.79 of its CPU at the default of 7. The estimate moved by
 * at most 3.4e-4 of full scale at tt (-0.5, 0, +0.5), ss and ff, where trtol=30 moved it by 8.5e-4 at ss.
-.options reltol=1e-3 trtol=15
+* No capacitor here holds 3e-11 C, so at reltol=1e-3 the charge floor chgtol sets the truncation
+* error of each. chgtol=3e-14 (default 1e-14) takes nine mod runs to 0.82 of their CPU with ota2, rnet2
+* and comp extracted; the estimate moved by at most 3.2e-4 of full scale at those nine points, where
+* 1e-13 moved it by 6.6e-4.
+.options reltol=1e-3 trtol=15 chgtol=3e-14
 
 * KLU takes a mod run to 0.79 of its CPU time with Sparse 1.3, and no figure moves in the fifth digit at tt
 * (-0.5, 0, +0.5), ss (+0.5) and ff (-0.5). It breaks .noise, which no deck on this rig runs.

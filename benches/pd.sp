@@ -17,7 +17,9 @@ foreach node $latch_nodes
   save v($node)
   let total = total + 1
 end
-tran 1n 9.2u 0 2n
+* The 10 ns step limit of the mod deck. The 2 ns it had took 1.5 times the CPU, and the power-down
+* current at ff, 1.9 V and 85 C moved by 0.06 % between them.
+tran 1n 9.2u 0 10n
 
 * average over 15 clock periods, once settled
 let idd = 1

@@ -1,6 +1,9 @@
 #!/usr/bin/env python3
 """Model parameters from block simulations at the run's corner, written as a model parameter file."""
 import argparse
+import fcntl
+import hashlib
+import json
 import math
 import os
 import re
@@ -296,15 +299,53 @@ def write_parameters(found, path):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def run(folder):
-    """Simulate every block deck in folder at the signoff corner and write model.params there."""
+# Every mod run at a corner and the model bench there take the same block parameters, so the decks run once
+# a corner into a store under build/, named by a digest of all that bears on them, and each run copies the
+# parameters from there. A lock lets one run simulate while the others at that corner wait.
+STORE = ROOT / "build" / "model" / "blocks"
+BEARING = ["model/blocks_*.sp", "model/extract.py", "benches/*.inc", "analog/*.spice", "tests/cases/*.inc"]
+
+
+def corner_digest(header, netlist):
+    """Digest of the corner's header and cells and of every file the decks read. Comment lines go, and the
+    header's input level, which the block decks never read."""
+    digest = hashlib.sha256()
+    for path in (header, netlist):
+        for line in Path(path).read_text().split("\n"):
+            if not line.startswith("*") and not line.startswith(".param vin_fs="):
+                digest.update(line.encode() + b"\n")
+    for name in ("CORNER", "VDD", "VCM", "VREFP", "VREFN"):
+        digest.update(f"{name}={os.environ.get(f'SIGNOFF_{name}', '')}\n".encode())
+    for pattern in BEARING:
+        for path in sorted(ROOT.glob(pattern)):
+            digest.update(str(path.relative_to(ROOT)).encode() + b"\n" + path.read_bytes())
+    return digest.hexdigest()[:20]
+
+
+def run(folder, store=None):
+    """Model parameters at the signoff corner in folder/model.params: the block decks' results from the
+    store, or the decks simulated in the store first. Returns them as an ordered dict."""
     header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
     if not header or not netlist:
         raise ExtractError("SIGNOFF_HEADER and SIGNOFF_NETLIST must name the corner's header and cells")
-    for deck in DECKS:
-        simulate(deck, folder, header, netlist)
-    found = parameters(folder, *(float(os.environ[f"SIGNOFF_{name}"]) for name in ("VCM", "VREFP", "VREFN")))
-    write_parameters(found, Path(folder) / "model.params")
+    place = Path(store or STORE) / corner_digest(header, netlist)
+    place.mkdir(parents=True, exist_ok=True)
+    with open(place / "lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        result = place / "found.json"
+        if result.exists():
+            print(f"block parameters from {place}, where this corner's decks ran")
+        else:
+            for deck in DECKS:
+                simulate(deck, place, header, netlist)
+            found = parameters(place, *(float(os.environ[f"SIGNOFF_{name}"]) for name in ("VCM", "VREFP", "VREFN")))
+            write_parameters(found, place / "model.params")
+            partial = place / "found.json.partial"
+            partial.write_text(json.dumps(found))
+            partial.rename(result)
+            print(f"block decks simulated in {place}")
+        found = json.loads(result.read_text())
+        (Path(folder) / "model.params").write_text((place / "model.params").read_text())
     return found
 
 

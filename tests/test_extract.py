@@ -1,4 +1,5 @@
 import math
+import os
 import sys
 from pathlib import Path
 
@@ -441,3 +442,89 @@ def test_parameters_missing_noise_fails(tmp_path):
     log.write_text(log.read_text().replace("noise2_vrms", "noise2"))
     with pytest.raises(ExtractError):
         extract.parameters(tmp_path, VCM, VREFP, VREFN)
+
+
+# the store of block parameters, one a corner
+
+def store_case(tmp_path, monkeypatch, calls, fail=False):
+    """run() with the decks and their reading replaced: each simulate is counted, and the parameters
+    carry the header's temperature so that a wrong store entry shows."""
+    def simulate(deck, folder, header, netlist):
+        if fail:
+            raise ExtractError(f"{deck}: ngspice failed (1)")
+        calls.append((deck, Path(folder)))
+
+    def parameters(folder, vcm, vrefp, vrefn):
+        temp = [line for line in Path(os.environ["SIGNOFF_HEADER"]).read_text().split("\n") if line.startswith(".temp")]
+        return {"temp": float(temp[0].split()[1]), "vcm": vcm, "ota1_error_v_0": [0.5, -0.25]}
+
+    monkeypatch.setattr(extract, "simulate", simulate)
+    monkeypatch.setattr(extract, "parameters", parameters)
+    for name, value in (("CORNER", "tt"), ("VDD", "1.8"), ("VCM", "0.7"), ("VREFP", "1.1"), ("VREFN", "0.3")):
+        monkeypatch.setenv(f"SIGNOFF_{name}", value)
+
+
+def write_corner(folder, comment, vin_fs, temp):
+    folder.mkdir(parents=True)
+    (folder / "header.spice").write_text(f"* {comment}\n.temp {temp}\n.param vin_fs={vin_fs}\n")
+    (folder / "cells.spice").write_text(f"* The cells of bench {comment}\n.subckt comp a b\n.ends\n")
+    return folder
+
+
+def point_at(monkeypatch, folder):
+    monkeypatch.setenv("SIGNOFF_HEADER", str(folder / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(folder / "cells.spice"))
+
+
+def test_store_runs_decks_once_a_corner(tmp_path, monkeypatch):
+    calls = []
+    store_case(tmp_path, monkeypatch, calls)
+    first = write_corner(tmp_path / "mod_0.5", "mod vin_fs=0.5", 0.5, 27)
+    second = write_corner(tmp_path / "model", "model", 0.0, 27)
+    point_at(monkeypatch, first)
+    found = extract.run(first, store=tmp_path / "store")
+    assert [deck for deck, _ in calls] == extract.DECKS
+    point_at(monkeypatch, second)
+    again = extract.run(second, store=tmp_path / "store")
+    assert len(calls) == len(extract.DECKS)
+    assert again == found == {"temp": 27.0, "vcm": 0.7, "ota1_error_v_0": [0.5, -0.25]}
+    assert (first / "model.params").read_text() == (second / "model.params").read_text()
+    assert "ota1_error_v_0 = 0.5 -0.25" in (second / "model.params").read_text()
+
+
+def test_store_tells_corners_apart(tmp_path, monkeypatch):
+    calls = []
+    store_case(tmp_path, monkeypatch, calls)
+    cold = write_corner(tmp_path / "cold", "cold", 0.0, -40)
+    hot = write_corner(tmp_path / "hot", "hot", 0.0, 85)
+    point_at(monkeypatch, hot)
+    assert extract.run(hot, store=tmp_path / "store")["temp"] == 85.0
+    point_at(monkeypatch, cold)
+    assert extract.run(cold, store=tmp_path / "store")["temp"] == -40.0
+    assert len(calls) == 2 * len(extract.DECKS)
+    # a cell changed at the same corner is another entry too
+    (hot / "cells.spice").write_text("* The cells of bench hot\n.subckt comp a b c\n.ends\n")
+    point_at(monkeypatch, hot)
+    extract.run(hot, store=tmp_path / "store")
+    assert len(calls) == 3 * len(extract.DECKS)
+
+
+def test_store_failed_deck_leaves_nothing_behind(tmp_path, monkeypatch):
+    calls = []
+    store_case(tmp_path, monkeypatch, calls, fail=True)
+    folder = write_corner(tmp_path / "mod", "mod", 0.0, 27)
+    point_at(monkeypatch, folder)
+    with pytest.raises(ExtractError, match="ngspice failed"):
+        extract.run(folder, store=tmp_path / "store")
+    assert not (folder / "model.params").exists()
+    store_case(tmp_path, monkeypatch, calls)
+    extract.run(folder, store=tmp_path / "store")
+    assert len(calls) == len(extract.DECKS)
+
+
+def test_store_without_header_fails(tmp_path, monkeypatch):
+    store_case(tmp_path, monkeypatch, [])
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    with pytest.raises(ExtractError, match="SIGNOFF_HEADER"):
+        extract.run(tmp_path, store=tmp_path / "store")
