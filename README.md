@@ -30,7 +30,7 @@ datasheet, under doc/.
 
 ## Results
 
-Every figure below comes from the CI run on a clean clone of commit bb2e5e1 on 2026-12-23 (`.ci/run` with an empty
+Every figure below comes from the CI run on a clean clone of commit ae05430 on 2026-12-24 (`.ci/run` with an empty
 HOME, pinned to two CPUs, which ran `signoff run` on signoff/core.toml, signoff/crossing.toml and
 signoff/hursd2.toml). core.toml ended in SIGNOFF PASS, and crossing.toml and hursd2.toml in SIGNOFF OPEN: every
 row was met except the comparator's smallest resolved input, which is on the pending list (signoff/pending) with
@@ -42,10 +42,10 @@ datasheet` from the same run, has every row at every corner.
 
 | Figure | Limit | Value (worst corner) | Source | Run |
 |---|---|---|---|---|
-| Density error at -0.5, 0 and +0.5 of full scale, tt / every corner | ≤ 0.02 | 0 / 0.0078 (ff) | extracted cells | CI, `mod` |
+| Density error at -0.5, 0 and +0.5 of full scale, tt / every corner | ≤ 0.02 | 0.0078 / 0.0078 (tt) | extracted cells | CI, `mod` |
 | Wake-up time | ≤ 2 us | 0.76 us (ss) | extracted cells | CI, `mod` |
 | Active power at tt, 1.8 V, 27 C | ≤ 1.0 mW | 0.523 mW | extracted cells | CI, `mod` |
-| Power-down current at ff, 1.9 V, 85 C | ≤ 5 uA (stretch 1 uA) | 0.042 uA | extracted cells | CI, `pd` |
+| Power-down current at ff, 1.9 V, 85 C | ≤ 5 uA (stretch 1 uA) | 0.043 uA | extracted cells | CI, `pd` |
 | OTA1 phase margin, differential / common mode | ≥ 55 deg | 75.3 / 61.1 deg (ff) | extracted cells | CI, `pm1` |
 | OTA2 phase margin, differential / common mode | ≥ 55 deg | 72.8 / 69.6 deg (ff) | extracted cells | CI, `pm2` |
 | Bias start-up error | ≤ 1 % | 0.017 % (tt) | extracted cells | CI, `bias_start` |
@@ -53,7 +53,7 @@ datasheet` from the same run, has every row at every corner.
 | SNDR at -6 dBFS with 20 ps jitter, noise from .noise | ≥ 74 dB | 77.3 dB (ff) | model | CI, `model` |
 | Dynamic range (stretch) | ≥ 80 dB | 85.8 dB (tt) | model | CI, `model` |
 | Model against transistors, density gap | ≤ 0.02 | 0.0078 (tt, +0.5) | model and extracted cells | CI, `mod` |
-| Corrected input estimate less the input (project row) | ±2.5e-3 | 5.4e-4 (ss, -0.5) | extracted cells | CI, `mod` |
+| Corrected input estimate less the input (project row) | ±2.5e-3 | 4.7e-4 (ss, -0.5) | extracted cells | CI, `mod` |
 | Comparator smallest resolved input (project row) | ≤ 10 uV | 100 uV (tt, ss), unmet | extracted cells | CI, `comp` |
 | Comparator decision time at 1 mV (project row) | ≤ 10 ns | 9.7 ns (ss) | extracted cells | CI, `comp` |
 | Decimator bench failures / words compared | 0 / ≥ 100 | 0 / 149 | logic simulation | CI, `decim` |
@@ -88,34 +88,31 @@ transistors'. That difference has not been traced (doc/design_notes.md).
 
 ### Run time
 
-The CI run above took 2987 s of wall time pinned to two CPUs (`taskset -c 0,1`) and 5735 s of CPU. A mod-unit,
-one tt `mod` run of commit a180eb7 (`signoff sim signoff/hursd2.toml mod --corner tt --at vin_fs=0`), took 444.6
-and 387.8 s side by side, each pinned to an eighth CPU during that run, 416.2 s on average. The run is therefore
-13.8 mod-units, over the 12 allowed, and that is on the pending list. Each `mod` run costs 0.86 of a unit, against
-about 0.5 before OTA2, rnet2 and the comparator were drawn. Single pinned runs at tt put about a tenth of it on the
-decision breakpoints and a seventh on the extracted comparator. The rest of the rise came with the extracted OTA2
-and rnet2, by runs that were not timed side by side (doc/design_notes.md, "CI run time with the second integrator
-and the comparator drawn"). The seconds below
-are each bench's runs added up, from the start and end times of their run folders. Each run has one thread and a
-CPU of its own, so they stand for CPU seconds.
+The CI run above took 2236 s of wall time pinned to two CPUs (`taskset -c 0,1`) and 4254 s of CPU. A mod-unit,
+one tt `mod` run of commit a180eb7 (`signoff sim signoff/hursd2.toml mod --corner tt --at vin_fs=0`), took 373.3,
+367.6 and 359.9 s one after another beside that run, each pinned to an eighth CPU, 366.9 s on average. The run is
+therefore 11.6 mod-units, under the 12 allowed. Other work ran on the remaining five CPUs throughout, alike for both.
+Each `mod` run costs 0.63 of a unit. The cuts against the run of bb2e5e1 (13.8 units) are in doc/design_notes.md
+("Cutting the CI time"). The seconds below are each bench's runs added up, from the start and end times of their run
+folders. Each run has one thread and a CPU of its own, so they stand for CPU seconds.
 
-| Bench | Runs | CPU s | mod-units (416.2 s) |
+| Bench | Runs | CPU s | mod-units (366.9 s) |
 |---|---|---|---|
-| `mod` | 9 | 3221 | 7.74 |
-| `comp` (hursd2 and crossing) | 7 | 461 | 1.11 |
-| `comp_cell` (core, 50 mismatch samples and 3 corners) | 53 | 346 | 0.83 |
-| `decim_flow` (two threads) | 1 | 253 | 0.61 |
-| `dacdrv` (hursd2 and crossing) | 7 | 231 | 0.56 |
-| `bias_start` (hursd2 and crossing) | 7 | 210 | 0.50 |
-| `model` | 3 | 160 | 0.38 |
-| `pd` | 3 | 145 | 0.35 |
-| `pm1`, `pm2`, `noise1` (hursd2 and crossing) | 21 | 121 | 0.29 |
-| `offset1` | 50 | 66 | 0.16 |
-| `decim`, `decim_reset`, the OTA and ratio benches of core.toml | 14 | 37 | 0.09 |
-| the rest (planted faults, apt, Python environment, pytest, Verilator builds, DRC, LVS, extraction) | | 485 | 1.17 |
+| `mod` | 9 | 2069 | 5.64 |
+| `comp` (hursd2 and crossing) | 7 | 415 | 1.13 |
+| `comp_cell` (core, 50 mismatch samples and 3 corners) | 53 | 357 | 0.97 |
+| `decim_flow` (two threads) | 1 | 243 | 0.66 |
+| `bias_start` (hursd2 and crossing) | 7 | 214 | 0.58 |
+| `dacdrv` (hursd2 and crossing) | 7 | 209 | 0.57 |
+| `offset1` | 50 | 72 | 0.20 |
+| `pd` | 3 | 71 | 0.19 |
+| `model` | 3 | 63 | 0.17 |
+| `pm1`, `pm2`, `noise1` (hursd2 and crossing) | 21 | 108 | 0.29 |
+| `decim`, `decim_reset`, the OTA and ratio benches of core.toml | 14 | 33 | 0.09 |
+| the rest (planted faults, apt, Python environment, pytest, Verilator builds, DRC, LVS, extraction) | | 400 | 1.09 |
 
-CI no longer runs the nine agreement transients of 25985d1 (1095 s then, 3.57 of its units), since the density
-gap comes from the `mod` record itself.
+The model's block decks run once a corner, into a store under build/model/blocks, and every `mod` run and the
+`model` run at that corner take their parameters from there.
 
 ## Getting started
 

@@ -570,6 +570,28 @@ timed side by side yet, and it stays on the pending list with the CI time. What 
 on the extracted OTA2 and rnet2 alone, the comparator cell bench's 50 offset searches (346 s) at a coarser step,
 and the model's block decks, which repeat at each of the three inputs of a corner.
 
+## Cutting the CI time
+
+The run of bb2e5e1 was 13.8 mod-units. Four cuts were tried, each against the same tree without it, side by side
+on one machine.
+
+| Attempt | Result | Kept |
+|---|---|---|
+| Block decks once a corner | The six block decks (31 s at tt) ran in every `mod` run and in `model`, twelve times where three do. They now run once a corner into a store under build/model/blocks, named by a digest of the corner's header and cells and of every file the decks read, and a lock lets the other runs of that corner wait. The density gap is the same to the printed digit at all nine points | yes |
+| chgtol=1e-13 on the modulator rig | No capacitor in the modulator holds 3e-11 C, so at reltol=1e-3 the charge floor chgtol sets every truncation error. On a 15 us run at tt the accepted time points fell by 27 % and the rejected ones from 765 to 111, and nine `mod` runs took 0.72 of their CPU. The corrected estimate moved by up to 6.6e-4 of full scale (ff, -0.5), a gain change of about 0.13 % at every corner | no, over the 5e-4 allowed |
+| chgtol=3e-14 on the modulator rig | Nine runs took 0.82 of their CPU (1846 s against 2248 s, run together at seven a time, block decks included). The estimate moved by at most 3.2e-4 (ff, -0.5), the density by one count at two points, and wake_us by one clock period at three, which is its resolution: the settled test is made once a period, and the baseline itself reads 0.36 or 0.56 us at tt depending on the input | yes |
+| Comparator cell offset search in 11 steps | The offset moved by 0.02 mV (37.81 against 37.78 mV, 3 sigma), but the decision time, which is measured at 1 mV about the threshold found, moved from 9.365 to 9.307 ns at ss, because the threshold is now known to 0.2 mV only | no |
+| Power-down deck at the mod deck's 10 ns step limit | 0.67 of the CPU of its 2 ns limit. The power-down current at ff, 1.9 V and 85 C moved by 0.06 % (0.04275 to 0.04278 uA) | yes |
+
+chgtol on the rig also moved the power-down current, from 0.0421 to 0.0428 uA at ff and from 1.4 to 2.1 nA at tt.
+A nanoampere average over 3 us of power-down is about as fine as the transient resolves, and the row's limit is
+5 uA. The sine deck shares the rig, so a spectrum comparison should check chgtol beside reltol and trtol.
+
+The pinned CI run of ae05430, with the first, third and fifth cuts, took 2236 s of wall time and 4254 s of CPU,
+against 373.3, 367.6 and 359.9 s for a180eb7's tt `mod` run beside it on an eighth CPU: 11.6 mod-units. A `mod` run
+is now 0.63 of a unit, still above the half unit that the plan sets for each modulator-length run once every block
+is drawn.
+
 ## The mod bench in a mismatch sample
 
 `make corners` on a fresh clone of bb2e5e1 stopped at its eight mismatch samples of the modulator at input 0. Each
