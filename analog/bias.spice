@@ -4,17 +4,18 @@
 * enable inverter
 xmenbp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmenbn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-cw_enb enb vss 2f $ wire estimate
 
 * core, about 2.5 uA a branch
 xmp1 bn bp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ lvt for headroom at ss
 xmp2 bp bp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ lvt for headroom at ss
 xmn1 bn bn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmn2 bp bn nres vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ K = 4
-xrref nres vss vss sky130_fd_pr__res_high_po w=1 l=78.3 $ 25.8k, sets 5 uA at the outputs
-cw_bp bp vss 5f $ wire estimate
-cw_bn bn vss 8f $ wire estimate, gate line to the output mirrors
-cw_nres nres vss 3f $ wire estimate
+* Reference resistor, 25.3k in three strips in series, which sets 5 uA at the outputs. Each strip
+* carries its own two heads, so the strips are 1.19 um short of a third of 78.3 um each to keep
+* the total of a single 78.3 um strip.
+xrref1 nres rref_a vss sky130_fd_pr__res_high_po w=1 l=25.31
+xrref2 rref_b rref_a vss sky130_fd_pr__res_high_po w=1 l=25.31
+xrref3 rref_b vss vss sky130_fd_pr__res_high_po w=1 l=25.31
 
 * outputs, 5 uA each
 xmo1 ibias_ota1 bn vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ twice mn1
@@ -30,7 +31,6 @@ xmcln bn enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 * its gain while the kick is on and the latch clears as soon as bn carries current.
 xmsu bp arm su vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, limits the kick
 xmsuen su en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-cw_su su vss 1f $ wire estimate
 
 * start-up latch
 xmsense arm bn vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ twice mn1, well above the keeper
@@ -44,6 +44,4 @@ xmrearm arm en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218
 * under a slow supply ramp with en already high.
 xcarm vdd arm vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcarmb vss armb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-cw_arm arm vss 2f $ wire estimate
-cw_armb armb vss 2f $ wire estimate
 .ends bias

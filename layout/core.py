@@ -548,17 +548,20 @@ def rnet(layout, name, unit_l, units):
 
 def main():
     from comp import comp
+    from bias import bias
 
     os.makedirs("build/gds", exist_ok=True)
-    for name in ("ota1", "ota2", "rnet1", "rnet2", "comp"):
+    for name in ("ota1", "ota2", "rnet1", "rnet2", "comp", "bias"):
         layout = db.Layout()
         layout.dbu = 0.001
         if name in OTA_SIZES:
             sheet = ota(layout, name, OTA_SIZES[name])
         elif name in RNET_SIZES:
             sheet = rnet(layout, name, **RNET_SIZES[name])
-        else:
+        elif name == "comp":
             sheet = comp(layout)
+        else:
+            sheet = bias(layout)
         layout.write(f"build/gds/{sheet.cell.name}.gds")
 
 
