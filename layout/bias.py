@@ -3,7 +3,7 @@ from core import Sheet, mos_row, resistor_block, spines
 
 WIDTHS = {"vdd": 0.8, "vss": 0.8}
 
-# one unit finger of the NMOS mirror, as in mn1
+# unit finger of both mirrors, as in mn1, and the strip of rref1 to rref3
 UNIT_W, UNIT_L = 4.0, 2.0
 STRIP_L = 25.31
 
@@ -20,12 +20,14 @@ def bias(layout):
               (STRIP_L, "_b", "vss"), (STRIP_L, "vss", "vss")]
     resistor_right, _, _ = resistor_block(sheet, 0.0, 0.0, strips, ["nres", "vss"], ["vss"])
 
+    # rows right of a gap that holds the nres and vss columns
     gap_start = resistor_right + 0.8
-    x0 = gap_start + 0.5 + 0.8 + 0.8 + 0.8 + 1.3
+    x0 = gap_start + 0.5 + 0.8 + WIDTHS["vss"] + 0.8 + 1.3
 
-    # NMOS mirror, one finger an island: mo1, mo2, moc and msense (A B C S) about mn1 as
-    # A B C S N S C B A, the two halves of mn2 outside them and a dummy at each end. The start-up
-    # devices, the power-down clamp and the enable inverter sit beside the mirror.
+    # NMOS mirror: mo1, mo2, moc and msense (A B C S) about mn1 as A B C S N S C B A, the two
+    # halves of mn2 outside them and a dummy at each end. Fingers in one diffusion share their
+    # drains in pairs, which would keep a device's two fingers side by side, so every finger is an
+    # island of its own. The start-up devices, the clamp and the enable inverter sit beside it.
     dummy = unit(["vss", "vss"], gate="vss")
     half = [unit(["vss", "ibias_ota1"]), unit(["vss", "ibias_ota2"]), unit(["vss", "ibias_comp"]),
             unit(["vss", "arm"])]
