@@ -1,6 +1,11 @@
 * hursd2 bias start-up under a slow supply ramp and after a short power-down
 .include bias.inc
-xbias vdd_bias 0 en ib1 ib2 ibc bias
+xbias vdd_bias 0 en ib1_out ib2_out ibc_out bias
+
+* output current meters
+vota1_meter ib1 ib1_out 0
+vota2_meter ib2 ib2_out 0
+vcomp_meter ibc ibc_out 0
 
 * loads, the two OTAs with inputs at vcm and the comparator's diode PMOS
 xota1 vdd 0 en vcm vcm vcm o1p o1n cm1 cm1 ib1 ota1
@@ -22,38 +27,53 @@ rcm vcm_src vcm 10
 ven en_src 0 pwl(0 0 100u {vdd} 140u {vdd} 140.01u 0 145u 0 145.01u {vdd})
 ren en_src en 1k
 
-.save i(vdd_bias) @m.xbias.xmn2.msky130_fd_pr__nfet_01v8[id]
-.save @m.xbias.xmsu.msky130_fd_pr__nfet_01v8[id] @m.xbias.xmkeep.msky130_fd_pr__pfet_01v8[id] @m.xbias.xmarmbp.msky130_fd_pr__pfet_01v8[id]
-.save @m.xbias.xmo1.msky130_fd_pr__nfet_01v8[id] @m.xbias.xmo2.msky130_fd_pr__nfet_01v8[id] @m.xbias.xmoc.msky130_fd_pr__nfet_01v8[id]
+* bias current meter
+* A copy of the reference resistor's three strips at the voltage of nres carries the bias current.
+* Extraction renumbers the bias devices, so a probe of mn2 would find nothing, but it keeps the nres
+* label. The meter sits at the grounded end, where the copy's body capacitance carries no current.
+ebias_copy bias_copy 0 xbias.nres 0 1
+xrbias_copy1 bias_copy copy_a 0 sky130_fd_pr__res_high_po w=1 l=25.31
+xrbias_copy2 copy_b copy_a 0 sky130_fd_pr__res_high_po w=1 l=25.31
+xrbias_copy3 copy_b bias_meter 0 sky130_fd_pr__res_high_po w=1 l=25.31
+vbias_meter bias_meter 0 0
+
+.save i(vdd_bias) v(vdd_bias) i(vbias_meter) v(xbias.arm) v(xbias.armb) v(xbias.su)
+.save i(vota1_meter) i(vota2_meter) i(vcomp_meter)
 
 .control
 set num_threads=1
 tran 5n 160u 0 10n
 
-* bias current, the drain current of mn2, which is all that flows in the reference resistor
-let ibias = abs(@m.xbias.xmn2.msky130_fd_pr__nfet_01v8[id])
-let iota1 = abs(@m.xbias.xmo1.msky130_fd_pr__nfet_01v8[id])
-let iota2 = abs(@m.xbias.xmo2.msky130_fd_pr__nfet_01v8[id])
-let icomp = abs(@m.xbias.xmoc.msky130_fd_pr__nfet_01v8[id])
-
-* start-up current: the pull-down on bp and both supply paths of the latch
-let istart = abs(@m.xbias.xmsu.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xbias.xmkeep.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xbias.xmarmbp.msky130_fd_pr__pfet_01v8[id])
+let ibias = abs(i(vbias_meter))
+let iota1 = abs(i(vota1_meter))
+let iota2 = abs(i(vota2_meter))
+let icomp = abs(i(vcomp_meter))
 
 * settled values after the ramp and after the wake
 * Each result starts at -1 because a measure that finds nothing keeps the old value, and the check
 * below rejects it.
 let ibias_ramp = -1
 let ibias_wake = -1
-let istart_ramp = -1
-let istart_wake = -1
+let arm_ramp = -1
+let arm_wake = -1
+let armb_ramp = -1
+let armb_wake = -1
+let su_ramp = -1
+let su_wake = -1
+let supply = -1
 let idd_wake = -1
 let iota1_wake = -1
 let iota2_wake = -1
 let icomp_wake = -1
 meas tran ibias_ramp find ibias at=139u
 meas tran ibias_wake find ibias at=159u
-meas tran istart_ramp find istart at=139u
-meas tran istart_wake find istart at=159u
+meas tran arm_ramp find v(xbias.arm) at=139u
+meas tran arm_wake find v(xbias.arm) at=159u
+meas tran armb_ramp find v(xbias.armb) at=139u
+meas tran armb_wake find v(xbias.armb) at=159u
+meas tran su_ramp find v(xbias.su) at=139u
+meas tran su_wake find v(xbias.su) at=159u
+meas tran supply find v(vdd_bias) at=159u
 meas tran idd_wake find i(vdd_bias) at=159u
 meas tran iota1_wake find iota1 at=159u
 meas tran iota2_wake find iota2 at=159u
@@ -77,20 +97,28 @@ meas tran tcomp max late_comp from=145u to=160u
 
 * figures
 * A bias that is still below half its design value never started, and that counts as an error of
-* the whole bias current.
-let found = ibias_ramp gt -1 and ibias_wake gt -1 and istart_ramp gt -1 and istart_wake gt -1
+* the whole bias current. So does a start-up latch that still holds its pull-down on bp: arm must
+* sit near vss, armb near the supply and su near vss once the core runs.
+let found = ibias_ramp gt -1 and ibias_wake gt -1 and arm_ramp gt -1 and arm_wake gt -1 and armb_ramp gt -1 and armb_wake gt -1 and su_ramp gt -1 and su_wake gt -1 and supply gt 0
 if found
   let ibias_final = max(ibias_ramp, ibias_wake)
-  let istart_final = max(istart_ramp, istart_wake)
+  let arm_mv = 1000*max(arm_ramp, arm_wake)
+  let armb_mv = 1000*(supply - min(armb_ramp, armb_wake))
+  let su_mv = 1000*max(su_ramp, su_wake)
+  print arm_mv armb_mv su_mv
   if ibias_final lt 0.5e-6*bias_design_ua
     echo bias_start: the bias did not start
     let error_pct = 100
   else
-    let error_pct = max(abs(ibias_ramp - ibias_wake), istart_final)/ibias_final*100
+    if arm_mv gt 100*supply | armb_mv gt 100*supply | su_mv gt 10
+      echo bias_start: the start-up latch did not let go
+      let error_pct = 100
+    else
+      let error_pct = abs(ibias_ramp - ibias_wake)/ibias_final*100
+    end
   end
   let ibias_ua = ibias_wake*1e6
-  let istart_ua = istart_final*1e6
-  print ibias_ua istart_ua
+  print ibias_ua
   print error_pct
 else
   echo bias_start: a measure found nothing and no error_pct is printed

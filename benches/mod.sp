@@ -8,13 +8,22 @@
 * the same phase and wake_us stays comparable with earlier runs.
 ven en_src 0 pwl(0 0 100n 0 101n {vdd} 2100n {vdd} 2101n 0 3560.9375n 0 3561.9375n {vdd})
 
+* bias current meter
+* A copy of the reference resistor's three strips at the voltage of nres carries the bias current.
+* Extraction renumbers the bias devices, so a probe of mn2 would find nothing, but it keeps the nres
+* label. The meter sits at the grounded end, where the copy's body capacitance carries no current.
+ebias_copy bias_copy 0 xdut.xbias.nres 0 1
+xrbias_copy1 bias_copy copy_a 0 sky130_fd_pr__res_high_po w=1 l=25.31
+xrbias_copy2 copy_b copy_a 0 sky130_fd_pr__res_high_po w=1 l=25.31
+xrbias_copy3 copy_b bias_meter 0 sky130_fd_pr__res_high_po w=1 l=25.31
+vbias_meter bias_meter 0 0
+
 .control
 set num_threads=1
-save v(q) v(clk) v(en) v(vdd) i(vdd) v(inp_src) v(inn_src) v(vrefp_src) v(vrefn_src) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) @m.xdut.xbias.xmn2.msky130_fd_pr__nfet_01v8[id]
+save v(q) v(clk) v(en) v(vdd) i(vdd) v(inp_src) v(inn_src) v(vrefp_src) v(vrefn_src) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) i(vbias_meter)
 tran 10n 57.7u 0 10n
 
-* bias current, the drain current of mn2, which is all that flows in the reference resistor
-let ibias = @m.xdut.xbias.xmn2.msky130_fd_pr__nfet_01v8[id]
+let ibias = i(vbias_meter)
 set wr_singlescale
 set wr_vecnames
 wrdata mod.dat v(q) v(clk) v(en) v(vdd) i(vdd) v(inp_src) v(inn_src) v(vrefp_src) v(vrefn_src) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) ibias

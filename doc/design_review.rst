@@ -264,8 +264,9 @@ Review of the plan after the specification
 
 Once the specification stood, the plan for the work past it (every block drawn with the top level, one transistor
 record for density and agreement, the model closed, the decimator's modes) was read against the circuit as
-committed. U1, U2, U4 and U5 bear on the bias and top level, the model and the decimator, and are taken up with
-those parts. The rest of this table was met while drawing the second integrator and the comparator.
+committed. U2, U4 and U5 bear on the top level, the model and the decimator, and are taken up with those parts.
+U3 and the V rows were met while drawing the second integrator and the comparator, U1 and the W rows while drawing
+the bias, the clock buffer, the DAC driver and the wake chain.
 
 .. list-table::
    :header-rows: 1
@@ -277,6 +278,18 @@ those parts. The rest of this table was met while drawing the second integrator 
      - Severity
      - Fix
      - Covered by
+   * - U1
+     - The bias current probes stop working once bias is drawn
+     - ``mod`` read the bias current as the drain current of mn2 and ``bias_start`` probed six bias devices.
+       Extraction renumbers devices, so every run of both would void on the drawn bias, and the keeper fault
+       would become a crash.
+     - serious
+     - A copy of the reference resistor's strips at the voltage of nres carries the bias current, with its meter
+       at the grounded end. The output currents pass 0 V meters in the bench, and the start-up state is read from
+       arm, armb and su. On the schematic every ``mod`` figure at tt, ss and ff (input 0) printed as with the
+       probes. ``bias_start`` printed the same bias current within 1e-5, while its error figure lost the start-up
+       leakage term (0.4 nA, about 0.017 %), which no net shows.
+     - ``bias_startup``, ``wake``, the keeper fault
    * - U3
      - The planned top-level row was tighter than the leaf rows it repeats
      - The corrected estimate carries the DAC gain error. ``dac_charge`` alone allows 1.28e-3 of full scale at
@@ -332,3 +345,13 @@ those parts. The rest of this table was met while drawing the second integrator 
      - serious
      - Decision breakpoints in the modulator rig, as the sine record had them. The run read -2.7e-5 at that point.
      - ``dc_error``, ``density``
+   * - W1
+     - A multi-finger device in the schematic does not simulate as its drawn fingers
+     - The bias's output mirrors and mn2 carry nf in the schematic, and Magic extracts each finger as a device
+       of its own. Extracted, the bias outputs read 3.448 uA at ss against 3.527 on the schematic (5.062 against
+       5.068 at tt), and a schematic with one instance a finger gives the extracted figures exactly, so the gap is
+       the model's treatment of nf, not the wiring.
+     - minor
+     - Every bench that holds the bias runs it extracted. The cell's own row is judged at tt, where the gap is
+       0.1 %, and the blocks' rows at ss and ff run with the extracted current.
+     - ``bias_cell_current``, ``bias_startup``

@@ -601,3 +601,46 @@ exited with an error. The model's block decks are meant for the corner's nominal
 sample `mod` now stops after the transistor figures and says that it prints no density gap. The agreement row is
 judged on the nominal runs, which are unchanged.
 
+
+## Bias drawn
+
+The mirrors are interdigitated on one finger an island: mo1, mo2, moc and msense about mn1 as A B C S N S C B A,
+with the halves of mn2 outside them and a dummy at each end, and mp1 and mp2 as A B B A between lvt dummies. The
+start-up sits at the right-hand end of both rows. The reference resistor is three strips in series between two
+dummies. Each res_high_po strip carries its own two heads, about 377 ohm with the 0.247 um that the model adds to
+the body, so three strips of a third of 78.3 um would be about 3 % high and the current about 6 % low (a
+constant-gm current goes with 1/R²). The strips are 25.31 um each. The cell bench on the schematic read 5.0657 uA
+at tt with one strip and 5.068 uA with three.
+
+Extracted, the outputs read 5.062 uA at tt, 3.448 at ss and 7.154 at ff against 5.068, 3.527 and 7.023 on the
+schematic. A schematic with every finger as an instance of its own gives the extracted figures exactly, so the
+gap is the model's nf, which Magic's fingers do not carry, and not the wiring.
+
+Two slips were met while drawing. The nres and vss columns were first drawn before the rows, and a column only
+reaches the tracks drawn before it, so LVS found nres in two pieces and the NMOS row off vss. The columns are now
+drawn after both rows. The enable inverter's NMOS and the bn clamp first shared one diffusion with their gates
+side by side, and at l = 0.15 um the widened contact bars left 0.11 um of poly between them (poly.2 in both decks).
+They are now separate islands.
+
+## Bias current read from nets
+
+Extraction renumbers devices, so the probes of mn2 in `mod` and of six bias devices in `bias_start` would find
+nothing once the bias is drawn. Both benches now read the bias current from a copy of the reference resistor's
+three strips, driven by an ideal follower of nres, with its 0 V meter at the grounded end. The first cut put the
+meter at the driven end, where the copy's body capacitance rang with the follower at ±0.1 uA from one time step
+to the next. The output currents pass 0 V meters in the bench.
+
+Copies of the start-up devices were tried for the start-up current and dropped. msuen and marmbp are on with
+almost no drain voltage, so their copies read the followers' solver error (a tenth of a millivolt across some
+kilohms) as tens of nanoamperes, and even the copies of the off devices rang with the followers. So `bias_start`
+now reads the start-up state from arm, armb and su. A latch that has not let go (arm above a tenth of the supply,
+armb below nine tenths, su above 10 mV) counts as an error of 100 %, which the keeper fault shows at tt (arm at
+1.48 V).
+
+Side by side on the schematic (before the bias was drawn), every figure of `mod` at tt, ss and ff (input 0)
+printed as with the probes, bias_ua_final within a unit of its last digit. In `bias_start` the bias current
+agreed within 1e-5 at all five corners. The output meters read the drain terminal current, 0.03 % (tt) to 0.3 %
+(ss) below the probe's channel current in the same run, and the settling time moved from 0.154 to 0.174 us at ss.
+The error figure lost its start-up leakage term. That term was the latch's supply current (0.1 to 0.5 nA, mostly
+the gate leakage of the armb capacitor), which no net shows, and it made up almost all of the old 0.006 to
+0.019 %. The figure now reads 0 to 0.0002 %.
