@@ -2,6 +2,7 @@ import json
 import os
 import shutil
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -241,6 +242,8 @@ def signoff_tree(build, sndr=True):
     (spec / "decim_flow/tt").mkdir(parents=True)
     (spec / "decim_flow/tt/command.log").write_text("area_um2 = 17537\n")
     areas = {"ota1": 43738.76, "ota2": 25490.0, "rnet1": 42561.843, "rnet2": 41024.0, "comp": 2500.0}
+    core = tomllib.loads((ROOT / "signoff/core.toml").read_text())
+    areas.update({cell: 1000.0 for cell in datasheet.drawn_cells(core) if cell not in areas})
     (signoff / "core/report.json").write_text(json.dumps({"figures": {f"{cell}.area_um2": area
                                                                       for cell, area in areas.items()}}))
     return signoff
