@@ -46,8 +46,15 @@ crossings: gds model-bench
 	for bench in $(CROSSING_BENCHES) mod; do echo "## $$bench"; cat build/crossings-$$bench.log build/crossings/$$bench/spec/table.md; done; \
 	exit $$status
 
-gds: $(PYTHON_READY)
+# LVS refuses ideal elements, so the levels above the leaf cells are compared without their wire estimates.
+LVS_COPIES := build/lvs/mod2.spice build/lvs/integ1.spice build/lvs/integ2.spice
+
+gds: $(PYTHON_READY) $(LVS_COPIES)
 	python3 layout/core.py
+
+build/lvs/%.spice: analog/%.spice
+	@mkdir -p build/lvs
+	sed '/^cw_/d' $< > $@
 
 # doc/cells_layout.png, the drawn cells side by side
 picture: gds

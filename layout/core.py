@@ -549,6 +549,7 @@ def rnet(layout, name, unit_l, units):
 def main():
     from comp import comp
     from bias import bias
+    from top import mod2
 
     os.makedirs("build/gds", exist_ok=True)
     for name in ("ota1", "ota2", "rnet1", "rnet2", "comp", "bias"):
@@ -563,6 +564,11 @@ def main():
         else:
             sheet = bias(layout)
         layout.write(f"build/gds/{sheet.cell.name}.gds")
+
+    layout = db.Layout()
+    layout.dbu = 0.001
+    mod2(layout)
+    layout.write("build/gds/mod2.gds")
 
 
 if __name__ == "__main__":
