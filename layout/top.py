@@ -114,14 +114,16 @@ def mod2(layout):
         y = reach(top, net1, net, 0.0)
         top.label("met2", 0.5, y, net)
 
-    # Summing nodes: ota1's inputs to rnet1's resistor heads, up the channel left of ota1
-    for net, pin, x in (("sp", "inp", 58.0), ("sn", "inn", 59.2)):
-        y = reach(top, net1, net, x, index=3)
-        drop(top, amp1, pin, x, y)
+    # Summing nodes: each OTA's inputs to its network's resistor heads, beside the OTA
+    for network, amp, pins in ((net1, amp1, (("sp", "inp", 58.0), ("sn", "inn", 59.2))),
+                               (net2, amp2, (("sp", "inp", 270.6), ("sn", "inn", 271.8)))):
+        for net, pin, x in pins:
+            y = reach(top, network, net, x, index=3)
+            drop(top, amp, pin, x, y)
 
     # First integrator outputs: ota1 to rnet1's reset switches and on to rnet2's input resistors
     bridge = {"outp": 300.0, "outn": 301.2}
-    for net, x, x_far, pin in (("outp", 67.0, 272.0, "vinp"), ("outn", 68.2, 273.2, "vinn")):
+    for net, x, x_far, pin in (("outp", 67.0, 274.4, "vinp"), ("outn", 68.2, 275.6, "vinn")):
         y = reach(top, net1, net, x, index=2)
         riser(top, x, y, bridge[net])
         y_out = reach(top, amp1, net, x)
