@@ -29,18 +29,6 @@ xsfp1 sfp q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd
 xsfp2 s ckp sfp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsfn2 s ckb sfn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsfn1 sfn q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* wire estimates
-cw_m m vss 1f
-cw_mb mb vss 1f
-cw_s s vss 1f
-cw_q q vss 1f
-cw_mn mn vss 0.3f
-cw_mfp mfp vss 0.3f
-cw_mfn mfn vss 0.3f
-cw_sp sp vss 0.3f
-cw_sfp sfp vss 0.3f
-cw_sfn sfn vss 0.3f
 .ends wake_flop
 
 .subckt wake vdd vss en clk rst rstb ready
@@ -52,9 +40,6 @@ xmc1p ckb clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 
 xmc1n ckb clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmc2p ckp ckb vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.18 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 xmc2n ckp ckb vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
-cw_enb enb vss 3f $ wire estimate, clear line to every stage
-cw_ckb ckb vss 4f $ wire estimate
-cw_ckp ckp vss 4f $ wire estimate
 
 * five flip-flops in a shift chain, all cleared by en low
 * The release comes on the fifth rising clk edge after en. When en rises just before clk falls,
@@ -74,5 +59,4 @@ xmo3p rstb holding vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.18 ad=0.87 as=0.87 pd
 xmo3n rstb holding vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xmo4p rst rstb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.18 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xmo4n rst rstb vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-cw_holding holding vss 2f $ wire estimate
 .ends wake

@@ -548,15 +548,21 @@ def rnet(layout, name, unit_l, units):
 
 def main():
     from comp import comp
+    from clkbuf import clkbuf
+    from wake import wake
 
     os.makedirs("build/gds", exist_ok=True)
-    for name in ("ota1", "ota2", "rnet1", "rnet2", "comp"):
+    for name in ("ota1", "ota2", "rnet1", "rnet2", "comp", "clkbuf", "wake"):
         layout = db.Layout()
         layout.dbu = 0.001
         if name in OTA_SIZES:
             sheet = ota(layout, name, OTA_SIZES[name])
         elif name in RNET_SIZES:
             sheet = rnet(layout, name, **RNET_SIZES[name])
+        elif name == "clkbuf":
+            sheet = clkbuf(layout)
+        elif name == "wake":
+            sheet = wake(layout)
         else:
             sheet = comp(layout)
         layout.write(f"build/gds/{sheet.cell.name}.gds")
