@@ -9,8 +9,9 @@ ven en_src 0 pwl(0 0 100n 0 101n {vdd} 3100n {vdd} 3101n 0)
 .control
 set num_threads=1
 
-* latch nodes that must sit at a rail in power-down
-set latch_nodes = ( q ready xdut.ck xdut.qb xdut.rst xdut.rstb xdut.dp xdut.dn xdut.dz xdut.xcomp.lp xdut.xcomp.ln xdut.xcomp.set xdut.xcomp.reset xdut.xwake.xstage1.m xdut.xwake.q1 xdut.xwake.xstage2.m xdut.xwake.q2 xdut.xwake.xstage3.m xdut.xwake.q3 xdut.xwake.xstage4.m xdut.xwake.q4 xdut.xwake.xstage5.m xdut.xwake.q5 xdut.xwake.holding )
+* Latch nodes that must sit at a rail in power-down. The wake chain runs extracted, where a stage's
+* master node is the flat net xstageN_m.
+set latch_nodes = ( q ready xdut.ck xdut.qb xdut.rst xdut.rstb xdut.dp xdut.dn xdut.dz xdut.xcomp.lp xdut.xcomp.ln xdut.xcomp.set xdut.xcomp.reset xdut.xwake.xstage1_m xdut.xwake.q1 xdut.xwake.xstage2_m xdut.xwake.q2 xdut.xwake.xstage3_m xdut.xwake.q3 xdut.xwake.xstage4_m xdut.xwake.q4 xdut.xwake.xstage5_m xdut.xwake.q5 xdut.xwake.holding )
 let total = 0
 save i(vdd) v(vdd) i(vinp_src) i(vinn_src)
 foreach node $latch_nodes
