@@ -644,3 +644,30 @@ agreed within 1e-5 at all five corners. The output meters read the drain termina
 The error figure lost its start-up leakage term. That term was the latch's supply current (0.1 to 0.5 nA, mostly
 the gate leakage of the armb capacitor), which no net shows, and it made up almost all of the old 0.006 to
 0.019 %. The figure now reads 0 to 0.0002 %.
+
+## Clock buffer and wake chain drawn
+
+The clock buffer gives each stage its own pair of rows, stacked in signal order (gate, twin, output pair), and
+the twin is drawn as two copies of the gate's islands so that it cancels the gate's stacked pull-down. The first
+layout put all four stages in one n row and one p row, with every net's tracks across the whole row. Extracted,
+gated, buffered and drive carried 29.6, 31.9 and 26.6 fF against the 2 fF estimates, the twin no longer matched the
+gate, and the cell bench read a clock low time change of 0.039, 0.092 and 0.030 ns at tt, ss and ff against
+0.05. With a row pair a stage, a net's tracks span only the two stages it joins, the three nets carry 14.7, 18.9
+and 16.5 fF, and the bench reads 0.021, 0.027 and 0.003 ns. At a 1 ns step limit the four periods of that bench
+spread over 0.028 ns at ss, so it runs at 0.1 ns, where they agree to the printed digit. The DAC driver bench still
+measures clk_duty at 1 ns.
+
+The wake chain is one wake_flop cell placed five times, with the release logic in rows below and each q carried
+to the next d on met4. The bridges were first drawn at one height, and since each ends past the start of the
+next, LVS found q1 to q3 merged. They now alternate between two heights. Extracted, ckp and ckb carry about 78 fF
+each along the chain and q1 to q4 about 43 fF, so ready rises 3 to 7 ns after the fifth edge (0.5 to 1 ns on the
+schematic), and the block draws 2.27 uA at tt against 0.37 uA, still under its 5 uA share. A narrower flop, or the
+clock tracks in one row only, would cut both.
+
+At short lengths (0.15 and 0.18 um) adjacent fingers on different gate nets leave their gate contact bars 0.11 or
+0.14 um apart against 0.21 um of poly spacing, so every stacked device in both cells has an island of its own with
+the stack node on a track, as in the bias.
+
+On the extracted cells (tt, -j 1 on one CPU, against the schematic on the same CPU): `pd` read 0.0471 uA at ff
+against 0.0428 and still found all 24 latch nodes at a rail, `dacdrv` took 73.5 s against 58.8 s, and `mod` at
++0.5 read an estimate of 0.49978 against 0.49982 in 304.5 s against 245.3 s of CPU.
