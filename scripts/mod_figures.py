@@ -144,6 +144,16 @@ def active_power(data, window):
     return float(period_means(time, power, np.array([window[0], window[-1]]))[0])
 
 
+def supply_current(data, window):
+    """Average and peak of the current drawn from vdd over the window. The peak comes at the clock
+    edges, where the step near each edge is a fraction of a nanosecond."""
+    time = column(data, "time")
+    drawn = -column(data, "i(vdd)")
+    inside = (time >= window[0]) & (time <= window[-1])
+    average = float(period_means(time, drawn, np.array([window[0], window[-1]]))[0])
+    return average, float(drawn[inside].max())
+
+
 def design_current(path):
     """The bias reference's design current in uA, from the .csparam line that the benches include."""
     path = Path(path)
@@ -177,6 +187,8 @@ def figures(data, bias_ua):
               "input_estimate": estimate, "estimate_error": abs(estimate - target), "dc_error": estimate - target,
               "k1": k1,
               "active_mw": active_power(data, window) * 1e3, "bias_ua_final": bias_final * 1e6}
+    average, peak = supply_current(data, window)
+    result["supply_ma"], result["peak_supply_ma"] = average * 1e3, peak * 1e3
     if settle is not None:
         result["wake_us"] = settle * 1e6
     return result

@@ -114,6 +114,26 @@ def test_active_power():
     assert result["active_mw"] == pytest.approx(0.54, rel=1e-6)
 
 
+def test_supply_current_average_and_peak():
+    data = bench_data([1, 0], 0.0, current=300e-6)
+    time = data["time"]
+    drawn = np.full_like(time, 300e-6)
+    drawn[np.argmin(abs(time - 20e-6))] = 4e-3      # inside the window
+    drawn[np.argmin(abs(time - 30e-6))] = -6e-3     # current back into the supply is no peak
+    drawn[np.argmin(abs(time - 3e-6))] = 9e-3       # before the window
+    data["i(vdd)"] = -drawn
+    result = mod_figures.figures(data, BIAS_UA)
+    assert result["peak_supply_ma"] == pytest.approx(4.0, rel=1e-9)
+    assert result["supply_ma"] == pytest.approx(0.3, abs=2e-3)
+
+
+def test_supply_current_needs_its_column():
+    data = bench_data([1, 0], 0.0)
+    del data["i(vdd)"]
+    with pytest.raises(mod_figures.BenchError):
+        mod_figures.figures(data, BIAS_UA)
+
+
 # The 1 ns grid puts the clock edges within about 0.5 ns, which is worth a few 1e-6 of the estimate.
 @pytest.mark.parametrize("u, bits", [(0.5031, [1, 1, 1, 0]), (-0.4987, [0, 0, 0, 1]), (0.0004, [1, 0])])
 def test_input_estimate_resolves_what_the_count_cannot(u, bits):
