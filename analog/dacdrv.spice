@@ -7,7 +7,6 @@
 * enable
 xmenp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmenn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-cw_enb enb vss 2f $ wire estimate
 
 * dp side, from q
 * Both edges of each pulse start at the clk input of the gate NOR and pass the same stages,
@@ -38,15 +37,6 @@ xmapp2 latep earlyp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.18 ad=1.74 as=1.74 p
 xmapn2 latep earlyp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmapp3 dp latep vdd vdd sky130_fd_pr__pfet_01v8 w=15.6 l=0.18 nf=2 ad=2.262 as=4.524 pd=16.18 ps=32.36
 xmapn3 dp latep vss vss sky130_fd_pr__nfet_01v8 w=6.5 l=0.15 ad=1.885 as=1.885 pd=13.58 ps=13.58 $ strong pull-down centres the width over the corners
-cw_datap datap vss 1f $ wire estimate
-cw_datastackp datastackp vss 0.5f $ wire estimate
-cw_gatestackp gatestackp vss 0.5f $ wire estimate
-cw_gatep gatep vss 2f $ wire estimate
-cw_twinstackp twinstackp vss 0.5f $ wire estimate
-cw_twinp twinp vss 4.5f $ wire estimate, with the line to the vcm phase
-cw_prep prep vss 3f $ wire estimate
-cw_earlyp earlyp vss 1f $ wire estimate
-cw_latep latep vss 1.5f $ wire estimate
 
 * dn side, from qb, a copy of the dp side
 xmdnp1 datan qb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -71,15 +61,6 @@ xmanp2 laten earlyn vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.18 ad=1.74 as=1.74 p
 xmann2 laten earlyn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmanp3 dn laten vdd vdd sky130_fd_pr__pfet_01v8 w=15.6 l=0.18 nf=2 ad=2.262 as=4.524 pd=16.18 ps=32.36
 xmann3 dn laten vss vss sky130_fd_pr__nfet_01v8 w=6.5 l=0.15 ad=1.885 as=1.885 pd=13.58 ps=13.58
-cw_datan datan vss 1f $ wire estimate
-cw_datastackn datastackn vss 0.5f $ wire estimate
-cw_gatestackn gatestackn vss 0.5f $ wire estimate
-cw_gaten gaten vss 2f $ wire estimate
-cw_twinstackn twinstackn vss 0.5f $ wire estimate
-cw_twinn twinn vss 4.5f $ wire estimate, with the line to the vcm phase
-cw_pren pren vss 3f $ wire estimate
-cw_earlyn earlyn vss 1f $ wire estimate
-cw_laten laten vss 1.5f $ wire estimate
 
 * vcm phase
 * At the start of the pulse dz falls and dzb rises straight from clk, ahead of any reference switch.
@@ -110,12 +91,4 @@ xmbzn1 dzb twinp dzbtop vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 p
 xmbzn2 dzbtop twinn dzbmid vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xmbzn3 dzbmid clk vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xmbzn4 dzbmid enb vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-
-cw_holdstack holdstack vss 0.5f $ wire estimate
-cw_hold hold vss 2f $ wire estimate
-cw_holdtop holdtop vss 0.5f $ wire estimate
-cw_holdmid holdmid vss 0.5f $ wire estimate
-cw_dzbstack dzbstack vss 0.5f $ wire estimate
-cw_dzbtop dzbtop vss 0.5f $ wire estimate
-cw_dzbmid dzbmid vss 0.5f $ wire estimate
 .ends dacdrv

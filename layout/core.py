@@ -548,17 +548,20 @@ def rnet(layout, name, unit_l, units):
 
 def main():
     from comp import comp
+    from dacdrv import dacdrv
 
     os.makedirs("build/gds", exist_ok=True)
-    for name in ("ota1", "ota2", "rnet1", "rnet2", "comp"):
+    for name in ("ota1", "ota2", "rnet1", "rnet2", "comp", "dacdrv"):
         layout = db.Layout()
         layout.dbu = 0.001
         if name in OTA_SIZES:
             sheet = ota(layout, name, OTA_SIZES[name])
         elif name in RNET_SIZES:
             sheet = rnet(layout, name, **RNET_SIZES[name])
-        else:
+        elif name == "comp":
             sheet = comp(layout)
+        else:
+            sheet = dacdrv(layout)
         layout.write(f"build/gds/{sheet.cell.name}.gds")
 
 
