@@ -13,6 +13,34 @@ OUTPUT_PITCH = 2.0
 WIDTHS = {"vdd": 0.8, "vss": 0.8}
 
 
+class TrimmedSheet(Sheet):
+    """A sheet whose tracks run only as far as their own stubs.
+
+    mos_row lays every track across the whole row. Here a row's tracks are held back until trim()
+    draws them over the span of their stubs, so that a net of one path stays in its own half.
+    """
+
+    def __init__(self, layout, name, widths=None):
+        super().__init__(layout, name, widths)
+        self.pending, self.stubs = [], {}
+
+    def track(self, net, y, x1, x2):
+        self.pending.append((net, y))
+
+    def trim(self):
+        for net, y in self.pending:
+            ends = self.stubs[round(y, 3)]
+            Sheet.track(self, net, y, min(ends) - 0.3, max(ends) + 0.3)
+        self.pending = []
+
+    def stub(self, x, y_from, y_to, width=0.23):
+        super().stub(x, y_from, y_to, width)
+        self.stubs.setdefault(round(y_to, 3), []).append(x)
+
+    def stubs_of(self, net):
+        return [x for y, *_ in self.tracks[net] for x in self.stubs[round(y, 3)]]
+
+
 def device(w, l, terms, gates):
     """Islands for a chain of fingers, split wherever the gate net changes.
 
@@ -38,12 +66,12 @@ def unique(nets):
 
 
 def dacdrv(layout):
-    sheet = Sheet(layout, "dacdrv", WIDTHS)
+    sheet = TrimmedSheet(layout, "dacdrv", WIDTHS)
     joined = []
 
     # Each row holds the dp path's islands on the left, the shared ones in the middle and the dn
-    # path's as their mirror image on the right. Tracks are stacked with the dp path's nets below
-    # the shared ones and the dn path's above them in mirrored order.
+    # path's as their mirror image on the right. Each dp path net's track lies next to its dn twin's,
+    # nearest the devices, and the shared nets lie beyond them.
     def row(base, kind, half, middle):
         half = [island for group in half for island in group]
         middle = [island for group in middle for island in group]
@@ -53,11 +81,12 @@ def dacdrv(layout):
         def order(nets):
             own = [net for net in unique(nets) if net in P_SIDE]
             shared = [net for net in unique(nets) if net not in SWAP]
-            return own + shared + [SWAP[net] for net in own[::-1]]
+            return [net for pair in zip(own, [SWAP[net] for net in own]) for net in pair] + shared
 
         sd_nets = order([bulk] + [net for island in half + middle for net in island["terms"]])
         gate_nets = order([net for island in half + middle for net in island["gates"]])
         _, _, top = mos_row(sheet, -row_width(islands) / 2, base, kind, islands, bulk, sd_nets, gate_nets)
+        sheet.trim()
         joined.extend(sd_nets + gate_nets)
         return top
 
@@ -113,14 +142,27 @@ def dacdrv(layout):
         sheet.column(net, x)
         sheet.label("met3", x, edge - 0.3, net)
 
-    # Columns outside the rows for every other net with more than one track, the dp path's on the
-    # left, the dn path's at mirrored places on the right and the shared nets on both sides.
+    # Every other net with more than one track gets a column. A path's own nets have theirs beside
+    # their devices, the dn path's at the mirror places of the dp path's, because a run out to the
+    # cell's edge and back added tens of fF to each stage and stretched the pulse. The shared nets
+    # have columns outside the rows on both sides.
     several = [net for net in unique(joined) if net not in OUTPUTS and len(sheet.tracks[net]) > 1]
     own = [net for net in several if net in P_SIDE]
     shared = [net for net in several if net not in SWAP]
+    placed = [((k - (len(OUTPUTS) - 1) / 2) * OUTPUT_PITCH, low, edge) for k in range(len(OUTPUTS))]
+    for net in own:
+        ends = sorted(x for x in sheet.stubs_of(net) if x < 0)
+        low, high = sheet.extent(net)
+        x = min(ends[len(ends) // 2], -OUTPUT_PITCH * len(OUTPUTS) / 2 - 1.0)
+        while any(abs(x - other) < 1.0 and low < top_y + 0.5 and high > bottom_y - 0.5
+                  for other, bottom_y, top_y in placed):
+            x -= 0.1
+        placed.append((x, low, high))
+        sheet.column(net, x)
+        sheet.column(SWAP[net], -x)
     outer = max(max(piece[2] for piece in pieces) for pieces in sheet.tracks.values()) + 0.6
-    spines(sheet, -outer, own + shared)
-    spines(sheet, outer, [SWAP[net] for net in own] + shared, direction=1)
+    spines(sheet, -outer, shared)
+    spines(sheet, outer, shared, direction=1)
 
     for net in ["vdd", "vss", "en", "clk", "q", "qb"]:
         sheet.port(net)
