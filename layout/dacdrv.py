@@ -79,7 +79,7 @@ def dacdrv(layout):
         bulk = "vss" if kind == "n" else "vdd"
 
         def order(nets):
-            own = [net for net in unique(nets) if net in P_SIDE]
+            own = unique(net if net in P_SIDE else SWAP[net] for net in nets if net in SWAP)
             shared = [net for net in unique(nets) if net not in SWAP]
             return [net for pair in zip(own, [SWAP[net] for net in own]) for net in pair] + shared
 
