@@ -10,9 +10,11 @@ xmenn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 
 * dp side, from q
 * Both edges of each pulse start at the clk input of the gate NOR and pass the same stages,
-* so the pulse keeps the clk low time. The twin is the same NOR with an input tied low. Its
-* stacked pull-up cancels that of the gate NOR in the pulse width at every corner, so it must
-* stay a NOR.
+* so the pulse keeps the clk low time. The twin is a NOR of the same form with an input tied
+* low. Its stacked pull-up cancels that of the gate NOR in the pulse width at every corner, so
+* it must stay a NOR. The twin's pull-ups are 6 um against the gate NOR's 4.8 um, because in
+* the drawn cell twinp carries about 39 fF of wire and gatep 15 fF, and at equal sizes the
+* pulse came out 0.12 ns long at ss.
 xmdpp1 datap q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmdpp2 datap en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmdpn1 datap q datastackp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -21,8 +23,8 @@ xmgpp1 gatestackp datap vdd vdd sky130_fd_pr__pfet_01v8 w=4.8 l=0.18 ad=1.392 as
 xmgpp2 gatep clk gatestackp vdd sky130_fd_pr__pfet_01v8 w=4.8 l=0.18 ad=1.392 as=1.392 pd=10.18 ps=10.18
 xmgpn1 gatep clk vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmgpn2 gatep datap vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmtpp1 twinstackp vss vdd vdd sky130_fd_pr__pfet_01v8 w=4.8 l=0.18 ad=1.392 as=1.392 pd=10.18 ps=10.18
-xmtpp2 twinp gatep twinstackp vdd sky130_fd_pr__pfet_01v8 w=4.8 l=0.18 ad=1.392 as=1.392 pd=10.18 ps=10.18
+xmtpp1 twinstackp vss vdd vdd sky130_fd_pr__pfet_01v8 w=6.0 l=0.18 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmtpp2 twinp gatep twinstackp vdd sky130_fd_pr__pfet_01v8 w=6.0 l=0.18 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xmtpn1 twinp gatep vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmtpn2 twinp vss vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * PMOS switch gate, about 0.6 pF on the two loop networks
@@ -47,8 +49,8 @@ xmgnp1 gatestackn datan vdd vdd sky130_fd_pr__pfet_01v8 w=4.8 l=0.18 ad=1.392 as
 xmgnp2 gaten clk gatestackn vdd sky130_fd_pr__pfet_01v8 w=4.8 l=0.18 ad=1.392 as=1.392 pd=10.18 ps=10.18
 xmgnn1 gaten clk vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmgnn2 gaten datan vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmtnp1 twinstackn vss vdd vdd sky130_fd_pr__pfet_01v8 w=4.8 l=0.18 ad=1.392 as=1.392 pd=10.18 ps=10.18
-xmtnp2 twinn gaten twinstackn vdd sky130_fd_pr__pfet_01v8 w=4.8 l=0.18 ad=1.392 as=1.392 pd=10.18 ps=10.18
+xmtnp1 twinstackn vss vdd vdd sky130_fd_pr__pfet_01v8 w=6.0 l=0.18 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmtnp2 twinn gaten twinstackn vdd sky130_fd_pr__pfet_01v8 w=6.0 l=0.18 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xmtnn1 twinn gaten vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmtnn2 twinn vss vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmbnp1 pren twinn vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=0.18 ad=2.61 as=2.61 pd=18.58 ps=18.58

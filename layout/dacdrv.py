@@ -11,6 +11,7 @@ OUTPUTS = ["dp", "dpb", "dz", "dzb", "dnb", "dn"]
 OUTPUT_PITCH = 2.0
 
 WIDTHS = {"vdd": 0.8, "vss": 0.8}
+SUPPLIES = ["vdd", "vss"]
 
 
 class TrimmedSheet(Sheet):
@@ -90,43 +91,39 @@ def dacdrv(layout):
         joined.extend(sd_nets + gate_nets)
         return top
 
-    # data gates, gate and twin NOR pull-downs, enable, dz hold stack in two mirrored chains
+    # data gates, gate and twin NOR pull-downs, enable, dz hold stack
     half = [device(0.42, 0.15, ["datap", "datastackp", "vss"], ["q", "en"]),
             device(1.0, 0.15, ["gatep", "vss", "gatep"], ["clk", "datap"]),
             device(1.0, 0.15, ["vss", "twinp", "vss"], ["gatep", "vss"])]
     middle = [device(0.42, 0.15, ["enb", "vss"], ["en"]),
-              device(2.0, 0.15, ["hold", "holdtop", "holdmid", "vss", "holdmid", "holdtop", "hold"],
-                     ["twinp", "twinn", "clk", "clk", "twinn", "twinp"]),
-              device(2.0, 0.15, ["holdmid", "vss", "holdmid"], ["enb", "enb"])]
+              device(4.0, 0.15, ["hold", "holdtop", "holdmid", "vss", "holdmid"], ["twinp", "twinn", "clk", "enb"])]
     base = row(0.0, "n", half, middle)
 
     # data gate, gate and twin NOR pull-ups, enable, dz hold pull-ups
     half = [device(0.42, 0.18, ["datap", "vdd", "datap"], ["q", "en"]),
             device(4.8, 0.18, ["vdd", "gatestackp", "gatep"], ["datap", "clk"]),
-            device(4.8, 0.18, ["vdd", "twinstackp", "twinp"], ["vss", "gatep"])]
+            device(6.0, 0.18, ["vdd", "twinstackp", "twinp"], ["vss", "gatep"])]
     middle = [device(0.84, 0.18, ["enb", "vdd"], ["en"]),
               device(1.0, 0.18, ["hold", "vdd", "hold"], ["twinp", "twinn"]),
               device(3.6, 0.18, ["vdd", "holdstack", "hold", "holdstack", "vdd"], ["clk", "enb", "enb", "clk"])]
     base = row(base + 0.6, "p", half, middle)
 
     # driver pull-downs, dz and the dzb stack
-    half = [device(3.0, 0.15, ["prep", "vss"], ["twinp"]),
-            device(6.0, 0.15, ["vss", "dpb", "vss", "dpb"], ["prep"] * 3),
-            device(0.8, 0.15, ["earlyp", "vss"], ["twinp"]),
+    half = [device(6.0, 0.15, ["vss", "dpb", "vss", "dpb"], ["prep"] * 3),
+            device(3.0, 0.15, ["prep", "vss"], ["twinp"]),
+            device(3.25, 0.15, ["vss", "dp", "vss"], ["latep"] * 2),
             device(2.0, 0.15, ["latep", "vss"], ["earlyp"]),
-            device(3.25, 0.15, ["vss", "dp", "vss"], ["latep"] * 2)]
+            device(0.8, 0.15, ["earlyp", "vss"], ["twinp"])]
     middle = [device(2.0, 0.15, ["vss", "dz", "vss"], ["hold"] * 2),
-              device(3.0, 0.15, ["dzb", "dzbtop", "dzbmid", "vss", "dzbmid", "dzbtop", "dzb"],
-                     ["twinp", "twinn", "clk", "clk", "twinn", "twinp"]),
-              device(3.0, 0.15, ["dzbmid", "vss", "dzbmid"], ["enb", "enb"])]
+              device(6.0, 0.15, ["dzb", "dzbtop", "dzbmid", "vss", "dzbmid"], ["twinp", "twinn", "clk", "enb"])]
     base = row(base + 0.6, "n", half, middle)
 
     # driver pull-ups, dz and dzb
-    half = [device(4.5, 0.18, ["prep", "vdd", "prep"], ["twinp"] * 2),
-            device(4.8, 0.18, ["vdd"] + ["dpb", "vdd"] * 6, ["prep"] * 12),
-            device(2.4, 0.18, ["earlyp", "vdd"], ["twinp"]),
+    half = [device(4.8, 0.18, ["vdd"] + ["dpb", "vdd"] * 6, ["prep"] * 12),
+            device(4.5, 0.18, ["prep", "vdd", "prep"], ["twinp"] * 2),
+            device(3.9, 0.18, ["vdd", "dp", "vdd", "dp", "vdd"], ["latep"] * 4),
             device(3.0, 0.18, ["latep", "vdd", "latep"], ["earlyp"] * 2),
-            device(3.9, 0.18, ["vdd", "dp", "vdd", "dp", "vdd"], ["latep"] * 4)]
+            device(2.4, 0.18, ["earlyp", "vdd"], ["twinp"])]
     middle = [device(4.5, 0.18, ["vdd", "dz", "vdd", "dz", "vdd"], ["hold"] * 4),
               device(1.0, 0.18, ["dzb", "vdd", "dzb"], ["twinp", "twinn"]),
               device(4.8, 0.18, ["vdd", "dzbstack", "dzb", "dzbstack", "vdd"], ["clk", "enb", "enb", "clk"])]
@@ -142,15 +139,15 @@ def dacdrv(layout):
         sheet.column(net, x)
         sheet.label("met3", x, edge - 0.3, net)
 
-    # Every other net with more than one track gets a column. A path's own nets have theirs beside
-    # their devices, the dn path's at the mirror places of the dp path's, because a run out to the
-    # cell's edge and back added tens of fF to each stage and stretched the pulse. The shared nets
-    # have columns outside the rows on both sides.
+    # Every other net with more than one track gets a column beside its devices, the dn path's at
+    # the mirror places of the dp path's and a shared net's on both sides, because a run out to the
+    # cell's edge and back added tens of fF to each stage and stretched the pulse. The dz gate has
+    # one column on the axis, between the outputs, and the supplies run outside the rows.
     several = [net for net in unique(joined) if net not in OUTPUTS and len(sheet.tracks[net]) > 1]
-    own = [net for net in several if net in P_SIDE]
-    shared = [net for net in several if net not in SWAP]
     placed = [((k - (len(OUTPUTS) - 1) / 2) * OUTPUT_PITCH, low, edge) for k in range(len(OUTPUTS))]
-    for net in own:
+    sheet.column("hold", 0.0)
+    placed.append((0.0,) + sheet.extent("hold"))
+    for net in [net for net in several if net in P_SIDE or net not in SWAP and net not in SUPPLIES + ["hold"]]:
         ends = sorted(x for x in sheet.stubs_of(net) if x < 0)
         low, high = sheet.extent(net)
         x = min(ends[len(ends) // 2], -OUTPUT_PITCH * len(OUTPUTS) / 2 - 1.0)
@@ -159,10 +156,10 @@ def dacdrv(layout):
             x -= 0.1
         placed.append((x, low, high))
         sheet.column(net, x)
-        sheet.column(SWAP[net], -x)
+        sheet.column(SWAP.get(net, net), -x)
     outer = max(max(piece[2] for piece in pieces) for pieces in sheet.tracks.values()) + 0.6
-    spines(sheet, -outer, shared)
-    spines(sheet, outer, shared, direction=1)
+    spines(sheet, -outer, SUPPLIES)
+    spines(sheet, outer, SUPPLIES, direction=1)
 
     for net in ["vdd", "vss", "en", "clk", "q", "qb"]:
         sheet.port(net)
