@@ -161,6 +161,7 @@ def dacdrv(layout):
     spines(sheet, -outer, SUPPLIES)
     spines(sheet, outer, SUPPLIES, direction=1)
 
+    # ports
     for net in ["vdd", "vss", "en", "clk", "q", "qb"]:
         sheet.port(net)
     return sheet
