@@ -550,11 +550,12 @@ def main():
     from bias import bias
     from clkbuf import clkbuf
     from comp import comp
+    from dacdrv import dacdrv
     from wake import wake
 
-    drawings = {"comp": comp, "bias": bias, "clkbuf": clkbuf, "wake": wake}
+    drawings = {"comp": comp, "bias": bias, "clkbuf": clkbuf, "wake": wake, "dacdrv": dacdrv}
     os.makedirs("build/gds", exist_ok=True)
-    for name in ("ota1", "ota2", "rnet1", "rnet2", "comp", "bias", "clkbuf", "wake"):
+    for name in ("ota1", "ota2", "rnet1", "rnet2", "comp", "bias", "clkbuf", "wake", "dacdrv"):
         layout = db.Layout()
         layout.dbu = 0.001
         if name in OTA_SIZES:
