@@ -355,3 +355,17 @@ the bias, the clock buffer, the DAC driver and the wake chain.
      - Every bench that holds the bias runs it extracted. The cell's own row is judged at tt, where the gap is
        0.1 %, and the blocks' rows at ss and ff run with the extracted current.
      - ``bias_cell_current``, ``bias_startup``
+   * - W2
+     - Long tracks in the clock buffer undid its twin
+     - With every stage in one row pair, gated, buffered and drive carried 27 to 32 fF against 2 fF estimates,
+       and the clock low time changed by 0.092 ns at ss against 0.05.
+     - serious
+     - A row pair a stage, stacked in signal order. 0.027 ns at ss.
+     - ``clkbuf_duty``, ``clk_duty``
+   * - W3
+     - The extracted DAC driver widened the DAC pulse
+     - hold and twinp carried 76 and 70 fF, and the modulator's DAC driver bench read a charge error of 0.38 ns
+       at ss against 0.25.
+     - serious
+     - Tracks trimmed and mirrored, and the twin NOR's pull-ups from 4.8 to 6 um. 0.156 ns at ss.
+     - ``dacdrv_cell_width``, ``dac_charge``, ``dac_edges``

@@ -1,9 +1,9 @@
-# Picture of the drawn cells for the docs, OTAs above their networks, comparator at the right
+# Picture of the drawn cells for the docs, OTAs above their networks, the clocked cells below
 import os
 import klayout.db as db
 import klayout.lay as lay
 
-ROWS = [["ota1", "ota2", "comp"], ["rnet1", "rnet2"]]
+ROWS = [["bias", "ota1", "ota2", "comp"], ["rnet1", "rnet2"], ["clkbuf", "dacdrv", "wake"]]
 GAP = 20.0
 
 layout = db.Layout()

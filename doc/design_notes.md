@@ -671,3 +671,34 @@ the stack node on a track, as in the bias.
 On the extracted cells (tt, -j 1 on one CPU, against the schematic on the same CPU): `pd` read 0.0471 uA at ff
 against 0.0428 and still found all 24 latch nodes at a rail, `dacdrv` took 73.5 s against 58.8 s, and `mod` at
 +0.5 read an estimate of 0.49978 against 0.49982 in 304.5 s against 245.3 s of CPU.
+
+## DAC driver drawn
+
+The driver is four rows (n logic, p logic, n drivers, p drivers), with the dp path on the left and the dn path its
+mirror image on the right, and the vcm phase and enable devices on the axis. The six outputs leave the top edge on
+met3 at a 2 um pitch (dp, dpb, dz, dzb, dnb, dn), each column starting from the lowest output track so that every
+output has the same length inside the cell. As in the other small cells, each series stack is one island a gate
+net, because the gate contact bars of two nets at l = 0.15 or 0.18 um sit 0.11 to 0.14 um apart (54 poly.2 errors
+in the KLayout deck on the first drawing).
+
+The first layout's full-width tracks loaded every stage: twinp carried 70 fF, gatep 42, latep 52 and earlyp 49
+against estimates of 1 to 4.5 fF, and the dn nets 5 to 10 fF more than their dp twins. The cell bench read a width
+error of 0.134 ns at ss against 0.037 on the schematic. Trimming the tracks to their stubs, putting each dp net's
+track beside its dn twin and the path nets on columns beside their devices took it to 0.092 ns. The modulator's
+own DAC driver bench still missed at ss, where hold carried 76 fF and twinp's wire slowed the twin NOR's stacked
+pull-up more than gatep's slowed the gate NOR, so the pulse came out wide.
+
+| Attempt (ss) | dac_edges (ns) | dac_charge (ns) |
+|---|---|---|
+| hold on one column on the axis, shared nets beside their devices | 0.098 | 0.284 |
+| single hold and dzb stacks | 0.117 | 0.272 |
+| twin-fed drivers nearest the axis | 0.124 | 0.261 |
+| twin NOR pull-ups from 4.8 to 6 um | 0.029 | 0.156 |
+
+The limits are 0.1 and 0.25 ns. The larger pull-ups stay in the netlist with their reason. An attempt to move each
+dn track to its dp twin's height, for an exact mirror image, shorted vss, en, clk and qb in LVS through via pads
+that merged with a neighbouring terminal's stub, and it was dropped.
+
+With the extracted driver the comparator's decision time at ss rose from 9.69 to 9.86 ns against 10, because q
+and qb now carry about 8 fF of wire inside the driver on top of the 20 fF estimate. The comparator bench, which
+holds the driver, took 1.16 times its CPU side by side.
