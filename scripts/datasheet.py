@@ -446,6 +446,9 @@ def area_table(core_report, flow_log, config, root, run):
         estimated += area
         lines.append(f"| {cell} | {area:,.0f} | estimate, device area times {ratios[like]:.1f} ({like}) | |")
     total = sum(measured.values()) + decimator + estimated
+    if len(measured) == len(config["library"]["cells"]):
+        lines.append(f"| Total | {total:,.0f} | drawn and routed, without the wiring between blocks | |")
+        return "\n".join(lines), "The total leaves out the wiring between blocks."
     lines.append(f"| Total | {total:,.0f} | drawn, routed and estimated together | |")
 
     note = ("An undrawn block is estimated as the sum of W times L over its transistors, resistors and capacitors, "
