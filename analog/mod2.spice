@@ -8,6 +8,10 @@ xi2 vdd vss en x1p x1n x2p x2n vrefp vrefn vcm dp dpb dn dnb dz dzb rst rstb ib2
 xcomp vdd vss en ck x2p x2n q qb ibc comp
 xdacdrv vdd vss en ck q qb dp dpb dn dnb dz dzb dacdrv
 
+* supply decoupling in the free corners of the layout
+xcdec1 vdd vss sky130_fd_pr__cap_mim_m3_1 w=60 l=230
+xcdec2 vdd vss sky130_fd_pr__cap_mim_m3_1 w=79 l=73
+
 * wire estimates, block to block
 cw_x1p x1p vss 30f $ wire estimate
 cw_x1n x1n vss 30f $ wire estimate

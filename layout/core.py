@@ -552,7 +552,7 @@ def main():
     from comp import comp
     from dacdrv import dacdrv
     from wake import wake
-    from top import mod2
+    from top import abstract, mod2
 
     drawings = {"comp": comp, "bias": bias, "clkbuf": clkbuf, "wake": wake, "dacdrv": dacdrv}
     os.makedirs("build/gds", exist_ok=True)
@@ -569,8 +569,9 @@ def main():
 
     layout = db.Layout()
     layout.dbu = 0.001
-    mod2(layout)
+    sheet = mod2(layout)
     layout.write("build/gds/mod2.gds")
+    abstract(sheet, "build/gds/mod2.lef")
 
 
 if __name__ == "__main__":

@@ -4,6 +4,9 @@ import klayout.db as db
 from core import OTA_SIZES, RNET_SIZES, Sheet, ota, rnet
 from comp import comp
 from bias import bias
+from clkbuf import clkbuf
+from dacdrv import dacdrv
+from wake import wake
 
 # Both networks keep their switch rows at one height, so their phase, reference and supply tracks
 # join in straight lines across the middle channel. rnet2 is mirrored to face rnet1 there, and
@@ -15,9 +18,15 @@ OTA2 = (219.0, 230.0)
 COMP = (299.5, 371.0)
 BIAS = (180.0, 563.0)
 
-# rnet1 and rnet2 track indices of the lines that cross the middle channel
+# digital strip, dacdrv on the axis between the networks so that its phase outputs rise straight
+# into the middle channel
+CLKBUF = (100.0, -37.0)
+DACDRV = (168.0, -37.0)
+WAKE = (216.0, -37.0)
+
+# switch-row tracks that cross the middle channel, n row then p row, and those doubled on met4
 BUS = ["vcm", "vrefn", "vss", "dp", "dn", "dz", "rst", "vcm", "vrefp", "vdd", "dnb", "dpb", "dzb", "rstb"]
-REFERENCES = ["vcm", "vrefn", "vss", "vcm", "vrefp", "vdd"]
+REFERENCES = {"vcm", "vrefn", "vss", "vrefp", "vdd"}
 
 WIRE = 0.5
 
@@ -35,6 +44,15 @@ class Block:
         y, x1, x2, width = self.sheet.tracks[net][index]
         box = self.trans * db.DBox(x1, y - width / 2, x2, y + width / 2)
         return box.center().y, box.left, box.right, width
+
+    def pin(self, net, layer=(70, 5)):
+        """Chip position of a net's label on a layer of the cell."""
+        index = self.sheet.layout.find_layer(*layer)
+        for shape in self.sheet.cell.shapes(index).each():
+            if shape.is_text() and shape.text_string == net:
+                point = self.trans * shape.text_dtrans.disp.to_p()
+                return point.x, point.y
+        raise KeyError(net)
 
 
 def reach(top, block, net, x, index=0):
@@ -72,8 +90,36 @@ def column(top, x, y1, y2, width=WIRE):
     top.box("met3", x - width / 2, min(y1, y2) - 0.25, x + width / 2, max(y1, y2) + 0.25)
 
 
+def port(top, layer, x1, x2, y, width, net):
+    """Label a port at the middle of a piece of its wire and keep the piece for the LEF abstract."""
+    top.label(layer, (x1 + x2) / 2, y, net)
+    top.pins.append((net, layer, db.DBox(x1, y - width / 2, x2, y + width / 2)))
+
+
+def ring(top, x1, y1, x2, y2):
+    """p-tap guard ring 0.5 um wide on tap, li and met1, inside the box given."""
+    sides = ((x1, y1, x2, y1 + 0.5), (x1, y2 - 0.5, x2, y2), (x1, y1, x1 + 0.5, y2), (x2 - 0.5, y1, x2, y2))
+    for k, (a, b, c, d) in enumerate(sides):
+        top.box("tap", a, b, c, d)
+        top.box("psdm", a - 0.125, b - 0.125, c + 0.125, d + 0.125)
+        top.box("li", a + 0.08, b + 0.08, c - 0.08, d - 0.08)
+        top.box("met1", a + 0.05, b + 0.05, c - 0.05, d - 0.05)
+        inset = 0.5 if k >= 2 else 0.0
+        top.cuts("licon", a + 0.165, b + 0.165 + inset, c - 0.165, d - 0.165 - inset, 0.17, 0.5)
+        top.cuts("mcon", a + 0.165, b + 0.165 + inset, c - 0.165, d - 0.165 - inset, 0.17, 0.5)
+
+
+def decoupling(top, x1, y1, x2, y2):
+    """One MIM, top plate (met4) on vdd, bottom plate (met3) on vss."""
+    top.box("capm", x1, y1, x2, y2)
+    top.box("met4", x1 + 0.2, y1 + 0.2, x2 - 0.2, y2 - 0.2)
+    top.cuts("via3", x1 + 0.4, y1 + 0.4, x2 - 0.4, y2 - 0.4, 0.2, 0.8)
+    top.box("met3", x1 - 0.2, y1 - 0.2, x2 + 0.2, y2 + 0.2)
+
+
 def mod2(layout):
     top = Sheet(layout, "mod2")
+    top.pins = []
 
     # leaf cells
     net1 = Block(top, rnet(layout, "rnet1", **RNET_SIZES["rnet1"]), *RNET1)
@@ -82,7 +128,10 @@ def mod2(layout):
     amp2 = Block(top, ota(layout, "ota2", OTA_SIZES["ota2"]), *OTA2)
     latch = Block(top, comp(layout), *COMP)
     current = Block(top, bias(layout), *BIAS)
-    right_edge = 341.0
+    buffer = Block(top, clkbuf(layout), *CLKBUF)
+    driver = Block(top, dacdrv(layout), *DACDRV)
+    release = Block(top, wake(layout), *WAKE)
+    right_edge = 347.5
 
     # Switch-row lines, joined straight across the middle channel, with the references and
     # supplies doubled on met4 over their full width out to the left edge, where they are ports
@@ -90,8 +139,6 @@ def mod2(layout):
     lines = {}
     for net in BUS:
         index = seen.get(net, 0)
-        if net in ("vss",):
-            index = 0
         seen[net] = index + 1
         y, left, right, width = net1.track(net, index)
         y2, left2, right2, _ = net2.track(net, index)
@@ -105,14 +152,13 @@ def mod2(layout):
                 top.cuts("via3", x - 1.0, y - width / 2 + 0.1, x + 1.0, y + width / 2 - 0.1, 0.2, 0.4)
                 top.box("met3", x - 1.2, y - width / 2, x + 1.2, y + width / 2)
     for net in ("vcm", "vrefn", "vss", "vrefp", "vdd"):
-        top.label("met4", 1.0, lines[net][0], net)
-    vcm_low, vcm_high = lines["vcm"]
+        port(top, "met4", 0.0, 2.0, lines[net][0], net1.track(net)[3], net)
+    vcm_high = lines["vcm"][1]
     vss_line, vdd_line = lines["vss"][0], lines["vdd"][0]
 
     # input pair of ports, on rnet1's input resistor tracks out to the left edge
     for net in ("vinp", "vinn"):
-        y = reach(top, net1, net, 0.0)
-        top.label("met2", 0.5, y, net)
+        port(top, "met2", 0.0, 2.0, reach(top, net1, net, 0.2), 0.4, net)
 
     # Summing nodes: each OTA's inputs to its network's resistor heads, beside the OTA
     for network, amp, pins in ((net1, amp1, (("sp", "inp", 58.0), ("sn", "inn", 59.2))),
@@ -142,8 +188,8 @@ def mod2(layout):
     y_in = reach(top, latch, "inn", 333.0)
     column(top, 265.2, reach(top, amp2, "outn", 265.2), 495.0)
     hop(top, 495.0, 265.2, 333.0)
-    riser(top, 333.0, y_in, y_in)
     column(top, 333.0, y_in, 495.0)
+    top.via("via2", 333.0, y_in)
 
     # Common-mode link of each OTA, cms down to cmi beside the cell
     for amp, x in ((amp1, 163.2), (amp2, 172.8)):
@@ -187,4 +233,120 @@ def mod2(layout):
     drop(top, latch, "en", 266.4, 400.0)
     hop(top, 400.0, en_x, 266.4)
 
+    # Phases: each dacdrv output rises on its own met3 column in the middle channel to its line
+    for net in ("dp", "dpb", "dz", "dzb", "dnb", "dn"):
+        x, y = driver.pin(net)
+        y_line = net1.track(net)[0]
+        top.box("met3", x - 0.25, y - 0.5, x + 0.25, y_line + 0.25)
+        top.via("via2", x, y_line)
+
+    # Integrator resets: wake's outputs up beside dacdrv, over its top and up the middle channel
+    for net, x_side, y_over, x_trunk in (("rst", 194.0, 86.6, 174.0), ("rstb", 195.0, 87.4, 164.0)):
+        drop(top, release, net, x_side, y_over)
+        top.box("met2", x_trunk - 0.2, y_over - 0.2, x_side + 0.2, y_over + 0.2)
+        riser(top, x_trunk, y_over, net1.track(net)[0])
+
+    # Clock: clkbuf to dacdrv over the gap between them, dacdrv to wake, and up the right edge to comp
+    riser(top, 95.2, reach(top, buffer, "clk", 95.2), 40.0)
+    hop(top, 40.0, 95.2, 125.0)
+    riser(top, 125.0, reach(top, driver, "clk", 125.0), 40.0)
+    y_driver = reach(top, driver, "clk", 196.0)
+    riser(top, 196.0, reach(top, release, "clk", 196.0), 45.0)
+    top.via("via2", 196.0, y_driver)
+    hop(top, 45.0, 196.0, 336.0)
+    riser(top, 336.0, 45.0, reach(top, latch, "clk", 336.0))
+
+    # Decision: comp's q and qb down the right edge, into dacdrv's data inputs from its right side.
+    # q's track runs on to the edge, where it is the port.
+    for net, x_side, y_hop, x_edge in (("q", 197.0, 46.2, 337.2), ("qb", 198.0, 47.4, 338.4)):
+        riser(top, x_side, reach(top, driver, net, x_side, index=1), y_hop)
+        hop(top, y_hop, x_side, x_edge)
+        riser(top, x_edge, y_hop, reach(top, latch, net, x_edge if net == "qb" else right_edge))
+    port(top, "met2", right_edge - 2.0, right_edge + 0.2, latch.track("q")[0], 0.4, "q")
+
+    # A vss column shields rnet2's outn spine, which is x2n, from the clock column beside it.
+    column(top, 333.0, 100.0, 461.0)
+    top.via("via3", 333.0, vss_line)
+
+    # Enable: the port, clkbuf and dacdrv, then up the middle channel to the analog blocks, and wake
+    y_en = 38.0
+    top.box("met4", 0.0, y_en - 0.3, 140.25, y_en + 0.3)
+    port(top, "met4", 0.0, 2.0, y_en, 0.6, "en")
+    riser(top, 93.8, reach(top, buffer, "en", 93.8), y_en)
+    top.via("via3", 93.8, y_en)
+    riser(top, 140.0, reach(top, driver, "en", 140.0, index=1), 86.5)
+    top.via("via3", 140.0, y_en)
+    top.box("met2", 139.8, 86.3, 162.2, 86.7)
+    column(top, en_x, 86.5, min(y_ota1, y_ota2))
+    top.via("via2", en_x, 86.5)
+    riser(top, 199.0, reach(top, driver, "en", 199.0), reach(top, release, "en", 199.0))
+
+    # clock and ready ports
+    port(top, "met2", 0.0, 2.0, reach(top, buffer, "clkin", 0.2), 0.4, "clk")
+    port(top, "met2", right_edge - 2.0, right_edge + 0.2, reach(top, release, "ready", right_edge), 0.4, "ready")
+
+    # Strip supplies: two lines under the strip, tied to the vdd and vss lines at the left edge
+    y_vss, y_vdd = -41.0, -43.0
+    for net, y, x_edge, y_line in (("vss", y_vss, 3.2, vss_line), ("vdd", y_vdd, 2.0, vdd_line)):
+        top.box("met4", 0.0, y - 0.5, right_edge, y + 0.5)
+        column(top, x_edge, y, 601.0)
+        top.via("via3", x_edge, y)
+        top.via("via3", x_edge, y_line)
+    for block, net, x, y_line in ((buffer, "vss", 91.0, y_vss), (buffer, "vdd", 92.4, y_vdd),
+                                  (driver, "vss", 131.2, y_vss), (driver, "vdd", 130.0, y_vdd),
+                                  (release, "vss", 345.0, y_vss), (release, "vdd", 346.2, y_vdd)):
+        riser(top, x, reach(top, block, net, x), y_line)
+        top.via("via3", x, y_line)
+
+    # Guard rings: one around the analog blocks, one around the digital strip, both on vss
+    ring(top, 5.0, 87.6, 332.0, 604.0)
+    ring(top, 88.5, -41.25, right_edge - 0.4, 86.3)
+    for x, y in ((5.25, vss_line), (160.0, y_vss)):
+        for cut in ("via", "via2", "via3"):
+            top.via(cut, x, y)
+        top.box("met3", x - 0.25, y - 0.25, x + 0.25, y + 0.25)
+
+    # Decoupling. In the tt mod run i(vdd) peaks at 5 mA for about 0.6 ns after each rising clock
+    # edge, about 2 pC above the 0.29 mA average, so 40 pF keeps the droop near 50 mV even if the
+    # supply pins give none of that charge. Two MIMs fill the free corners left of ota1 and left of
+    # the strip, about 39 pF in all.
+    for x1, y1, x2, y2, y_tie in ((7.0, 369.0, 67.0, 599.0, 380.0), (7.0, -38.0, 86.0, 35.0, 0.0)):
+        decoupling(top, x1, y1, x2, y2)
+        top.box("met3", 3.2, y_tie - 0.5, x1, y_tie + 0.5)
+        top.box("met4", 2.0 - 0.25, y_tie + 9.7, x1 + 2.0, y_tie + 10.3)
+        top.via("via3", 2.0, y_tie + 10.0)
+
     return top
+
+
+LEF_LAYERS = {"li": "li1", "met1": "met1", "met2": "met2", "met3": "met3", "met4": "met4"}
+DIRECTIONS = {"q": "OUTPUT", "ready": "OUTPUT", "vdd": "INOUT", "vss": "INOUT"}
+USES = {"vdd": "POWER", "vss": "GROUND"}
+
+
+def abstract(top, path):
+    """LEF abstract: the cell's box, each port on its labelled wire, obstructions over the rest."""
+    box = top.cell.dbbox()
+    lines = ["VERSION 5.7 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', "", f"MACRO {top.cell.name}",
+             "  CLASS BLOCK ;", f"  ORIGIN {0.0 - box.left:.3f} {0.0 - box.bottom:.3f} ;",
+             f"  SIZE {box.width():.3f} BY {box.height():.3f} ;"]
+    for net, layer, piece in top.pins:
+        lines += [f"  PIN {net}", f"    DIRECTION {DIRECTIONS.get(net, 'INPUT')} ;", f"    USE {USES.get(net, 'SIGNAL')} ;",
+                  "    PORT", f"      LAYER {LEF_LAYERS[layer]} ;",
+                  f"        RECT {piece.left:.3f} {piece.bottom:.3f} {piece.right:.3f} {piece.top:.3f} ;",
+                  "    END", f"  END {net}"]
+
+    # Obstructions cover the whole cell on every metal, less a clearance around the pins on theirs.
+    lines.append("  OBS")
+    for layer, name in LEF_LAYERS.items():
+        free = db.Region(box.to_itype(top.layout.dbu))
+        for _, pin_layer, piece in top.pins:
+            if pin_layer == layer:
+                free -= db.Region(piece.enlarged(0.3, 0.3).to_itype(top.layout.dbu))
+        lines.append(f"    LAYER {name} ;")
+        for part in free.decompose_convex():
+            rect = part.bbox().to_dtype(top.layout.dbu)
+            lines.append(f"      RECT {rect.left:.3f} {rect.bottom:.3f} {rect.right:.3f} {rect.top:.3f} ;")
+    lines += ["  END", f"END {top.cell.name}", "", "END LIBRARY", ""]
+    with open(path, "w") as out:
+        out.write("\n".join(lines))
