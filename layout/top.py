@@ -141,7 +141,7 @@ def mod2(layout):
         index = seen.get(net, 0)
         seen[net] = index + 1
         y, left, right, width = net1.track(net, index)
-        y2, left2, right2, _ = net2.track(net, index)
+        y2, left2, _, _ = net2.track(net, index)
         assert abs(y - y2) < 1e-6, net
         top.box("met2", right, y - width / 2, left2, y + width / 2)
         lines.setdefault(net, []).append(y)
@@ -179,7 +179,7 @@ def mod2(layout):
         riser(top, x_far, y_in, bridge[net])
 
     # Second integrator outputs: ota2 to rnet2's reset switches and the comparator inputs
-    for net, x, pin in (("outp", 264.0, "inp"), ("outn", 265.2, "inn")):
+    for net, x in (("outp", 264.0), ("outn", 265.2)):
         y = reach(top, net2, net, x, index=2)
         riser(top, x, y, reach(top, amp2, net, x))
     y_in = reach(top, latch, "inp", 264.0)
@@ -193,8 +193,7 @@ def mod2(layout):
 
     # Common-mode link of each OTA, cms down to cmi beside the cell
     for amp, x in ((amp1, 163.2), (amp2, 172.8)):
-        y_cmi = amp.track("cmi")[0]
-        reach(top, amp, "cmi", x)
+        y_cmi = reach(top, amp, "cmi", x)
         y_cms = reach(top, amp, "cms", x, index=1)
         riser(top, x, y_cmi, y_cms)
 
