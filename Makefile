@@ -46,7 +46,7 @@ crossings: gds model-bench
 	for bench in $(CROSSING_BENCHES) mod; do echo "## $$bench"; cat build/crossings-$$bench.log build/crossings/$$bench/spec/table.md; done; \
 	exit $$status
 
-# LVS refuses ideal elements, so the levels above the leaf cells are compared without their wire estimates.
+# LVS refuses ideal elements, so the levels above the leaf cells are compared without their wiring capacitors.
 LVS_COPIES := build/lvs/mod2.spice build/lvs/integ1.spice build/lvs/integ2.spice
 
 gds: $(PYTHON_READY) $(LVS_COPIES)

@@ -264,9 +264,9 @@ Review of the plan after the specification
 
 Once the specification stood, the plan for the work past it (every block drawn with the top level, one transistor
 record for density and agreement, the model closed, the decimator's modes) was read against the circuit as
-committed. U2, U4 and U5 bear on the top level, the model and the decimator, and are taken up with those parts.
-U3 and the V rows were met while drawing the second integrator and the comparator, U1 and the W rows while drawing
-the bias, the clock buffer, the DAC driver and the wake chain.
+committed. U4 and U5 bear on the model and the decimator, and are taken up with those parts. U3 and the V rows
+were met while drawing the second integrator and the comparator, U1, U2 and the W rows while drawing the bias, the
+clock buffer, the DAC driver, the wake chain and the top level.
 
 .. list-table::
    :header-rows: 1
@@ -290,6 +290,16 @@ the bias, the clock buffer, the DAC driver and the wake chain.
        probes. ``bias_start`` printed the same bias current within 1e-5, while its error figure lost the start-up
        leakage term (0.4 nA, about 0.017 %), which no net shows.
      - ``bias_startup``, ``wake``, the keeper fault
+   * - U2
+     - mod2's wire estimates could not pass LVS and still be simulated
+     - mod2.spice held 18 ideal capacitors as wire estimates and integ1 and integ2 one each. LVS of the drawn
+       mod2 fails on them, and stripped from the simulated files they would leave the leaf-listed runs of
+       hursd2.toml with no wiring between the blocks.
+     - serious
+     - make writes copies of the three without them into build/lvs/, which top.toml's LVS reads. The values in
+       mod2.spice, integ1 and integ2 are now the extraction of the drawn mod2 less the leaf cells' own, and the
+       comparator and DAC driver benches take the same. ck, q and qb came out two to five times their estimates.
+     - top.toml LVS, ``comp_decision``, ``dac_charge``, ``density``, ``dc_error``
    * - U3
      - The planned top-level row was tighter than the leaf rows it repeats
      - The corrected estimate carries the DAC gain error. ``dac_charge`` alone allows 1.28e-3 of full scale at

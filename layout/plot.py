@@ -1,4 +1,4 @@
-# Picture of the drawn cells for the docs, OTAs above their networks, the clocked cells below
+# Pictures for the docs: the drawn cells side by side, then the whole modulator
 import os
 import klayout.db as db
 import klayout.lay as lay
@@ -33,3 +33,13 @@ view.load_layer_props(os.path.expandvars("$PDK_ROOT/sky130A/libs.tech/klayout/te
 view.max_hier()
 view.zoom_fit()
 view.save_image("doc/cells_layout.png", 1000, 800)
+
+# the whole modulator as placed and wired
+if not os.path.isfile("build/gds/mod2.gds"):
+    raise SystemExit("plot: build/gds/mod2.gds is missing; run make gds")
+view = lay.LayoutView()
+view.load_layout("build/gds/mod2.gds", True)
+view.load_layer_props(os.path.expandvars("$PDK_ROOT/sky130A/libs.tech/klayout/tech/sky130A.lyp"))
+view.max_hier()
+view.zoom_fit()
+view.save_image("doc/mod2_layout.png", 600, 1000)

@@ -702,3 +702,31 @@ that merged with a neighbouring terminal's stub, and it was dropped.
 With the extracted driver the comparator's decision time at ss rose from 9.69 to 9.86 ns against 10, because q
 and qb now carry about 8 fF of wire inside the driver on top of the 20 fF estimate. The comparator bench, which
 holds the driver, took 1.16 times its CPU side by side.
+
+## Top level drawn
+
+mod2 places the nine drawn cells as instances and wires them by hand (layout/top.py). The drawn networks have
+their switch rows above the capacitors, so rnet2 is mirrored and placed 10 um higher than rnet1, which lines up
+every switch-row track of the two, and the phase, reset, reference and supply tracks cross the middle channel as
+straight met2 lines. The OTAs sit above their networks, the bias above OTA2 and the comparator above rnet2's
+resistors. The digital strip at the bottom holds clkbuf, dacdrv and wake under a guard ring of its own, with the
+DAC driver centred between the networks so that its six met3 outputs rise straight up the middle channel. vrefp,
+vrefn and vcm also run as 2 um met4 lines along the switch rows. Two MIMs between vdd and vss fill the free
+corners (39 pF). At the rising clock edge the `mod` bench draws about 2 pC in 0.6 ns from vdd (peak_supply_ma 5.0
+at tt), which 39 pF holds to about 50 mV of droop. The cell is 347.7 by 647.6 um, 0.225 mm² against the 0.25 mm²
+budget. In signoff/top.toml DRC has no error in either deck, LVS matches 405 devices and 11 ports, and the LEF
+check passes (run of e171165).
+
+The top-level wiring reaches the benches of hursd2.toml through analog/mod2.spice, which holds each inter-block
+net's capacitance from the extraction of mod2 less what the leaf cells' own extractions hold on the same ports. The
+DAC phases carry 44.8 to 58.6 fF against the 60 fF estimate, but the clock and the comparator outputs two to
+five times theirs (ck 92.3 fF against 40, q 93.9 and qb 69.7 against 20, rst and rstb 71 and 80 against 40). The comparator and DAC driver benches take the same values. x2n takes a longer path than x2p, over the
+comparator to its far side, so it carries 55.1 fF against 45.2. Every DAC phase has at most 0.09 fF to a summing
+node or a comparator input, and ck, q and qb none to x2p and x2n once a vss column was drawn between the
+comparator's clock column and rnet2's outn spine (0.7 fF before). rst has about 1 fF more to each network's sn,
+where its line runs beside the p-row sn track, and it switches only when the integrators are released.
+
+Slips met on the way: OTA2's inputs were first left off rnet2's summing nodes (LVS found 99 nets against 97); the
+guard ring's contacts overlapped at its corners (ct.2, mcon.2, licon.2); the ring's tie stacks left met3 squares
+under the minimum area (m3.6); and the make variable naming the LVS copies was defined below the gds rule, so the
+copies were never written. Each is mended in the script or the Makefile.
