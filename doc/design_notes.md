@@ -730,3 +730,15 @@ Slips met on the way: OTA2's inputs were first left off rnet2's summing nodes (L
 guard ring's contacts overlapped at its corners (ct.2, mcon.2, licon.2); the ring's tie stacks left met3 squares
 under the minimum area (m3.6); and the make variable naming the LVS copies was defined below the gds rule, so the
 copies were never written. Each is mended in the script or the Makefile.
+
+## CI time with every leaf cell drawn
+
+Each extracted cell adds devices and nodes to the `mod` transient. On a 15 us stretch of the tt run, the extracted
+bias, clock buffer and wake chain took the circuit from 3482 to 3712 equations, the Newton iterations up by 9.5 %
+and the load time of each iteration up by 14 %. Side by side on one CPU, a `mod` run at +0.5 took 245 s on the
+schematics of the clock buffer and wake chain and 305 s on their extracted cells, and 236 s against 249 s for the
+DAC driver. The comparator bench, which holds the DAC driver, took 1.16 times its CPU.
+
+One more cut was tried on the modulator rig: reltol=2e-3 on top of chgtol=3e-14. On the short run it took 16 %
+off the iterations and the time points, but over the nine `mod` points it moved the corrected estimate by up to
+9.6e-4 of full scale (ss, +0.5), a gain change of about 0.19 %, against the 5e-4 allowed, so it was not kept.
