@@ -27,19 +27,17 @@ for names in ROWS:
     y -= height + GAP
 layout.write("build/gds/cells.gds")
 
-view = lay.LayoutView()
-view.load_layout("build/gds/cells.gds", True)
-view.load_layer_props(os.path.expandvars("$PDK_ROOT/sky130A/libs.tech/klayout/tech/sky130A.lyp"))
-view.max_hier()
-view.zoom_fit()
-view.save_image("doc/cells_layout.png", 1000, 800)
 
-# the whole modulator as placed and wired
-if not os.path.isfile("build/gds/mod2.gds"):
-    raise SystemExit("plot: build/gds/mod2.gds is missing; run make gds")
-view = lay.LayoutView()
-view.load_layout("build/gds/mod2.gds", True)
-view.load_layer_props(os.path.expandvars("$PDK_ROOT/sky130A/libs.tech/klayout/tech/sky130A.lyp"))
-view.max_hier()
-view.zoom_fit()
-view.save_image("doc/mod2_layout.png", 600, 1000)
+def picture(gds, png, width, height):
+    if not os.path.isfile(gds):
+        raise SystemExit(f"plot: {gds} is missing; run make gds")
+    view = lay.LayoutView()
+    view.load_layout(gds, True)
+    view.load_layer_props(os.path.expandvars("$PDK_ROOT/sky130A/libs.tech/klayout/tech/sky130A.lyp"))
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(png, width, height)
+
+
+picture("build/gds/cells.gds", "doc/cells_layout.png", 1000, 800)
+picture("build/gds/mod2.gds", "doc/mod2_layout.png", 600, 1000)
