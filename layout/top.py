@@ -15,14 +15,15 @@ RNET1 = (25.0, 90.0)
 RNET2 = (311.0, 100.0)
 OTA1 = (114.0, 230.0)
 OTA2 = (219.0, 230.0)
-COMP = (299.5, 371.0)
+COMP = (205.0, 49.1)
 BIAS = (180.0, 563.0)
 
-# digital strip, dacdrv on the axis between the networks so that its phase outputs rise straight
-# into the middle channel
+# Digital strip, dacdrv on the axis between the networks so that its phase outputs rise straight
+# into the middle channel. The comparator lies on its side above wake, right of dacdrv, so that q and
+# qb stay short, and its inputs face the right edge, where rnet2's output spines come down.
 CLKBUF = (100.0, -37.0)
 DACDRV = (168.0, -37.0)
-WAKE = (216.0, -37.0)
+WAKE = (216.0, -57.0)
 
 # switch-row tracks that cross the middle channel, n row then p row, and those doubled on met4
 BUS = ["vcm", "vrefn", "vss", "dp", "dn", "dz", "rst", "vcm", "vrefp", "vdd", "dnb", "dpb", "dzb", "rstb"]
@@ -34,9 +35,13 @@ WIRE = 0.5
 class Block:
     """A leaf cell placed in the top cell, with its tracks in chip coordinates."""
 
-    def __init__(self, top, sheet, x, y, mirror=False):
+    def __init__(self, top, sheet, x, y, mirror=False, turn=False):
         self.sheet = sheet
-        self.trans = db.DCplxTrans(1.0, 180.0 if mirror else 0.0, mirror, x, y)
+        if turn:
+            # transposed, so the cell's tracks run up the chip and its x axis points up
+            self.trans = db.DCplxTrans(1.0, 90.0, True, x, y)
+        else:
+            self.trans = db.DCplxTrans(1.0, 180.0 if mirror else 0.0, mirror, x, y)
         top.cell.insert(db.DCellInstArray(sheet.cell.cell_index(), self.trans))
 
     def track(self, net, index=0):
@@ -44,6 +49,12 @@ class Block:
         y, x1, x2, width = self.sheet.tracks[net][index]
         box = self.trans * db.DBox(x1, y - width / 2, x2, y + width / 2)
         return box.center().y, box.left, box.right, width
+
+    def upright(self, net, index=0):
+        """(x, bottom, top, width) of a turned block's track in chip coordinates."""
+        y, x1, x2, width = self.sheet.tracks[net][index]
+        box = self.trans * db.DBox(x1, y - width / 2, x2, y + width / 2)
+        return box.center().x, box.bottom, box.top, width
 
     def pin(self, net, layer=(70, 5)):
         """Chip position of a net's label on a layer of the cell."""
@@ -63,6 +74,16 @@ def reach(top, block, net, x, index=0):
     elif x > right:
         top.box("met2", right, y - width / 2, x + 0.2, y + width / 2)
     return y
+
+
+def stretch(top, block, net, y, index=0):
+    """Stretch a turned block's track on met2 up or down to y, and return its x."""
+    x, bottom, high, width = block.upright(net, index)
+    if y < bottom:
+        top.box("met2", x - width / 2, y - 0.2, x + width / 2, bottom)
+    elif y > high:
+        top.box("met2", x - width / 2, high, x + width / 2, y + 0.2)
+    return x
 
 
 def riser(top, x, y1, y2, width=WIRE):
@@ -126,7 +147,7 @@ def mod2(layout):
     net2 = Block(top, rnet(layout, "rnet2", **RNET_SIZES["rnet2"]), *RNET2, mirror=True)
     amp1 = Block(top, ota(layout, "ota1", OTA_SIZES["ota1"]), *OTA1)
     amp2 = Block(top, ota(layout, "ota2", OTA_SIZES["ota2"]), *OTA2)
-    latch = Block(top, comp(layout), *COMP)
+    latch = Block(top, comp(layout), *COMP, turn=True)
     current = Block(top, bias(layout), *BIAS)
     buffer = Block(top, clkbuf(layout), *CLKBUF)
     driver = Block(top, dacdrv(layout), *DACDRV)
@@ -178,18 +199,26 @@ def mod2(layout):
         y_in = reach(top, net2, pin, x_far)
         riser(top, x_far, y_in, bridge[net])
 
-    # Second integrator outputs: ota2 to rnet2's reset switches and the comparator inputs
+    # Second integrator outputs: ota2 to rnet2's reset switches, and on down rnet2's output spines
+    # to the comparator in the strip
     for net, x in (("outp", 264.0), ("outn", 265.2)):
         y = reach(top, net2, net, x, index=2)
         riser(top, x, y, reach(top, amp2, net, x))
-    y_in = reach(top, latch, "inp", 264.0)
-    column(top, 264.0, reach(top, amp2, "outp", 264.0), y_in)
-    top.via("via2", 264.0, y_in)
-    y_in = reach(top, latch, "inn", 333.0)
-    column(top, 265.2, reach(top, amp2, "outn", 265.2), 495.0)
-    hop(top, 495.0, 265.2, 333.0)
-    column(top, 333.0, y_in, 495.0)
-    top.via("via2", 333.0, y_in)
+    # rows of the wires under and over the comparator, and the columns between it and dacdrv
+    rows = {"vss": 15.9, "vdd": 17.0, "en": 18.0, "q": 79.7, "bias": 79.7, "qb": 81.2, "inn": 81.2, "clk": 82.7}
+    lanes = {"rst": 193.7, "rstb": 194.7, "clk": 195.7, "en": 196.7, "vdd": 197.7, "q": 199.5, "qb": 202.5}
+
+    # The outn spine runs down as far as the outp spine, although inn is taken off at the top of the
+    # comparator, so that x2p and x2n carry the same length of wire.
+    x_p, x_n = 326.8, 328.4
+    top.box("met3", x_p - 0.4, rows["en"] - 0.25, x_p + 0.4, 133.0)
+    top.box("met3", x_n - 0.4, rows["en"] - 0.25, x_n + 0.4, 134.2)
+    x_in = stretch(top, latch, "inp", rows["en"])
+    top.box("met2", x_in - 0.2, rows["en"] - 0.2, x_p, rows["en"] + 0.2)
+    top.via("via2", x_p, rows["en"])
+    x_in = stretch(top, latch, "inn", rows["inn"])
+    top.box("met2", x_in - 0.2, rows["inn"] - 0.2, x_n, rows["inn"] + 0.2)
+    top.via("via2", x_n, rows["inn"])
 
     # Common-mode link of each OTA, cms down to cmi beside the cell
     for amp, x in ((amp1, 163.2), (amp2, 172.8)):
@@ -200,13 +229,15 @@ def mod2(layout):
     # bias currents from the bias cell above ota2
     drop(top, current, "ibias_ota1", 164.4, reach(top, amp1, "ibias", 164.4))
     drop(top, current, "ibias_ota2", 171.6, reach(top, amp2, "ibias", 171.6))
-    drop(top, current, "ibias_comp", 335.0, reach(top, latch, "ibias", 335.0, index=1))
+    drop(top, current, "ibias_comp", 335.0, rows["bias"])
+    x_bias = stretch(top, latch, "ibias", rows["bias"], index=1)
+    top.box("met2", x_bias - 0.2, rows["bias"] - 0.2, 335.2, rows["bias"] + 0.2)
 
     # OTA common-mode references down to the vcm line
     for amp, x in ((amp1, 159.0), (amp2, 177.2)):
         drop(top, amp, "vcm", x, vcm_high)
 
-    # supplies: one vdd and one vss column in the middle channel, one of each beside the comparator
+    # supplies: one vdd and one vss column in the middle channel
     vdd_x, vss_x = 160.2, 176.0
     for amp in (amp1, amp2):
         reach(top, amp, "vdd", vdd_x)
@@ -218,10 +249,8 @@ def mod2(layout):
         column(top, x, y_low, y_high)
         for y in [y_low, y_high] + taps:
             top.via("via2", x, y)
-    for net, x, y_line in (("vdd", 268.0, vdd_line), ("vss", 269.2, vss_line)):
-        drop(top, latch, net, x, y_line)
 
-    # enable: OTAs, bias and comparator from one column in the middle channel
+    # enable: OTAs and bias from one column in the middle channel
     en_x = 162.0
     y_ota1 = reach(top, amp1, "en", en_x)
     y_ota2 = reach(top, amp2, "en", en_x)
@@ -229,8 +258,6 @@ def mod2(layout):
     column(top, en_x, min(y_ota1, y_ota2), y_bias)
     for y in (y_ota1, y_ota2, y_bias):
         top.via("via2", en_x, y)
-    drop(top, latch, "en", 266.4, 400.0)
-    hop(top, 400.0, en_x, 266.4)
 
     # Phases: each dacdrv output rises on its own met3 column in the middle channel to its line
     for net in ("dp", "dpb", "dz", "dzb", "dnb", "dn"):
@@ -240,31 +267,57 @@ def mod2(layout):
         top.via("via2", x, y_line)
 
     # Integrator resets: wake's outputs up beside dacdrv, over its top and up the middle channel
-    for net, x_side, y_over, x_trunk in (("rst", 194.0, 86.6, 174.0), ("rstb", 195.0, 87.4, 164.0)):
+    for net, x_side, y_over, x_trunk in (("rst", lanes["rst"], 86.6, 174.0), ("rstb", lanes["rstb"], 87.4, 164.0)):
         drop(top, release, net, x_side, y_over)
         top.box("met2", x_trunk - 0.2, y_over - 0.2, x_side + 0.2, y_over + 0.2)
         riser(top, x_trunk, y_over, net1.track(net)[0])
 
-    # Clock: clkbuf to dacdrv over the gap between them, dacdrv to wake, and up the right edge to comp
+    # Clock: clkbuf to dacdrv over the gap between them, then a column right of dacdrv to wake and
+    # over the top of the comparator
     riser(top, 95.2, reach(top, buffer, "clk", 95.2), 40.0)
     hop(top, 40.0, 95.2, 125.0)
     riser(top, 125.0, reach(top, driver, "clk", 125.0), 40.0)
-    y_driver = reach(top, driver, "clk", 196.0)
-    riser(top, 196.0, reach(top, release, "clk", 196.0), 45.0)
-    top.via("via2", 196.0, y_driver)
-    hop(top, 45.0, 196.0, 336.0)
-    riser(top, 336.0, 45.0, reach(top, latch, "clk", 336.0))
+    x = lanes["clk"]
+    y_driver = reach(top, driver, "clk", x)
+    riser(top, x, reach(top, release, "clk", x), rows["clk"])
+    top.via("via2", x, y_driver)
+    x_clk = stretch(top, latch, "clk", rows["clk"])
+    top.box("met2", x, rows["clk"] - 0.2, x_clk + 0.2, rows["clk"] + 0.2)
 
-    # Decision: comp's q and qb down the right edge, into dacdrv's data inputs from its right side.
-    # q's track runs on to the edge, where it is the port.
-    for net, x_side, y_hop, x_edge in (("q", 197.0, 46.2, 337.2), ("qb", 198.0, 47.4, 338.4)):
-        riser(top, x_side, reach(top, driver, net, x_side, index=1), y_hop)
-        hop(top, y_hop, x_side, x_edge)
-        riser(top, x_edge, y_hop, reach(top, latch, net, x_edge if net == "qb" else right_edge))
-    port(top, "met2", right_edge - 2.0, right_edge + 0.2, latch.track("q")[0], 0.4, "q")
+    # Decision: q and qb over the top of the comparator and down beside dacdrv into its data inputs.
+    # q's column stands apart from the others, q enters dacdrv on its lower track and leaves the
+    # comparator on a track away from qb's, because every fF on q adds to the decision time, and every
+    # fF from q to qb counts twice.
+    # q's column runs on down to the bottom edge, where it is the port.
+    taps = {}
+    for net, index, pin in (("q", 0, 0), ("qb", 1, 1)):
+        x = lanes[net]
+        taps[net] = reach(top, driver, net, x, index=index)
+        riser(top, x, taps[net], rows[net])
+        x_pin = stretch(top, latch, net, rows[net], index=pin)
+        top.box("met2", x, rows[net] - 0.2, x_pin + 0.2, rows[net] + 0.2)
+    column(top, lanes["q"], -63.25, taps["q"])
+    port(top, "met3", lanes["q"] - 0.25, lanes["q"] + 0.25, -62.5, 2.0, "q")
 
-    # A vss column shields rnet2's outn spine, which is x2n, from the clock column beside it.
-    column(top, 333.0, 100.0, 461.0)
+    # Comparator enable and supplies under it. vss is a met3 line that also screens the inp wire from
+    # wake's clock phases below.
+    x = lanes["en"]
+    riser(top, x, reach(top, release, "en", x), rows["en"])
+    top.via("via2", x, reach(top, driver, "en", x))
+    x_en = stretch(top, latch, "en", rows["en"])
+    top.box("met2", x, rows["en"] - 0.2, x_en + 0.2, rows["en"] + 0.2)
+    x = lanes["vdd"]
+    riser(top, x, reach(top, driver, "vdd", x), rows["vdd"])
+    x_vdd = stretch(top, latch, "vdd", rows["vdd"])
+    top.box("met2", x, rows["vdd"] - 0.2, x_vdd + 0.4, rows["vdd"] + 0.2)
+    x_vss = stretch(top, latch, "vss", 19.0)
+    top.via("via2", x_vss, 19.0)
+    top.box("met3", x_vss - 0.25, rows["vss"], x_vss + 0.25, 19.0)
+    top.box("met3", x_vss - 0.25, rows["vss"] - 0.25, 345.25, rows["vss"] + 0.25)
+
+    # A vss column shields rnet2's output spines, which are x2p and x2n, from the bias line beside
+    # them, and joins the comparator's vss line to the analog vss.
+    column(top, 333.0, rows["vss"], 461.0)
     top.via("via3", 333.0, vss_line)
 
     # Enable: the port, clkbuf and dacdrv, then up the middle channel to the analog blocks, and wake
@@ -278,14 +331,13 @@ def mod2(layout):
     top.box("met2", 139.8, 86.3, 162.2, 86.7)
     column(top, en_x, 86.5, min(y_ota1, y_ota2))
     top.via("via2", en_x, 86.5)
-    riser(top, 199.0, reach(top, driver, "en", 199.0), reach(top, release, "en", 199.0))
 
     # clock and ready ports
     port(top, "met2", 0.0, 2.0, reach(top, buffer, "clkin", 0.2), 0.4, "clk")
     port(top, "met2", right_edge - 2.0, right_edge + 0.2, reach(top, release, "ready", right_edge), 0.4, "ready")
 
     # Strip supplies: two lines under the strip, tied to the vdd and vss lines at the left edge
-    y_vss, y_vdd = -41.0, -43.0
+    y_vss, y_vdd = -61.0, -63.0
     for net, y, x_edge, y_line in (("vss", y_vss, 3.2, vss_line), ("vdd", y_vdd, 2.0, vdd_line)):
         top.box("met4", 0.0, y - 0.5, right_edge, y + 0.5)
         column(top, x_edge, y, 601.0)
@@ -296,10 +348,11 @@ def mod2(layout):
                                   (release, "vss", 345.0, y_vss), (release, "vdd", 346.2, y_vdd)):
         riser(top, x, reach(top, block, net, x), y_line)
         top.via("via3", x, y_line)
+    column(top, 345.0, reach(top, release, "vss", 345.0), rows["vss"])
 
     # Guard rings: one around the analog blocks, one around the digital strip, both on vss
     ring(top, 5.0, 87.6, 332.0, 604.0)
-    ring(top, 88.5, -41.25, right_edge - 0.4, 86.3)
+    ring(top, 88.5, -61.25, right_edge - 0.4, 86.3)
     for x, y in ((5.25, vss_line), (160.0, y_vss)):
         for cut in ("via", "via2", "via3"):
             top.via(cut, x, y)
