@@ -28,10 +28,10 @@ rsen en_src en 200
 * clock buffer and its loads
 xbuf vddbuf 0 en clk ck clkbuf
 * wire loads cw_*: the top-level wiring of the drawn mod2, as analog/mod2.spice holds it
-cw_ck ck 0 92.3f
+cw_ck ck 0 43.1f
 xwake vddwk 0 en ck rst rstb ready wake
-cw_rst rst 0 71.1f
-cw_rstb rstb 0 80.0f
+cw_rst rst 0 75.1f
+cw_rstb rstb 0 85.3f
 cready ready 0 10f
 
 * comparator on a slow differential sine, so q runs in both states
@@ -39,7 +39,7 @@ cready ready 0 10f
 xbias vdd 0 en ib1 ib2 ibc bias
 xload1 ib1 ib1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xload2 ib2 ib2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-cw_ibc ibc 0 15.1f
+cw_ibc ibc 0 57.0f
 vx2p x2p_src 0 sin({vcm} 10m 1meg 0 0 90)
 vx2n x2n_src 0 sin({vcm} -10m 1meg 0 0 90)
 rx2p x2p_src x2p 500
@@ -47,8 +47,8 @@ rx2n x2n_src x2n 500
 cw_x2p x2p 0 30f
 cw_x2n x2n 0 30f
 xcomp vddcmp 0 en ck x2p x2n q qb ibc comp
-cw_q q 0 93.9f
-cw_qb qb 0 69.7f
+cw_q q 0 24.3f
+cw_qb qb 0 12.7f
 cdecim q 0 10f
 
 * DAC driver on both loop networks
@@ -60,12 +60,12 @@ vsump sump 0 {vcm}
 vsumn sumn 0 {vcm}
 xnet1 vdd 0 hold hold sump sumn hold hold vrefp vrefn vcm dp dpb dn dnb dz dzb rst rstb rnet1
 xnet2 vdd 0 hold hold hold hold hold hold vrefp vrefn vcm dp dpb dn dnb dz dzb rst rstb rnet2
-cw_dp dp 0 52.8f
-cw_dpb dpb 0 57.7f
+cw_dp dp 0 52.7f
+cw_dpb dpb 0 57.5f
 cw_dn dn 0 58.6f
-cw_dnb dnb 0 44.8f
-cw_dz dz 0 54.8f
-cw_dzb dzb 0 52.7f
+cw_dnb dnb 0 44.6f
+cw_dz dz 0 54.7f
+cw_dzb dzb 0 52.5f
 
 * replica DAC1 legs that set the switching thresholds
 * A switch counts as switched where its leg carries half of its full current, which is where
