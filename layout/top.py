@@ -287,8 +287,7 @@ def mod2(layout):
     # Decision: q and qb over the top of the comparator and down beside dacdrv into its data inputs.
     # q's column stands apart from the others, q enters dacdrv on its lower track and leaves the
     # comparator on a track away from qb's, because every fF on q adds to the decision time, and every
-    # fF from q to qb counts twice.
-    # q's column runs on down to the bottom edge, where it is the port.
+    # fF from q to qb counts twice. q's column runs on down to the bottom edge, where it is the port.
     taps = {}
     for net, index, pin in (("q", 0, 0), ("qb", 1, 1)):
         x = lanes[net]
@@ -320,7 +319,8 @@ def mod2(layout):
     column(top, 333.0, rows["vss"], 461.0)
     top.via("via3", 333.0, vss_line)
 
-    # Enable: the port, clkbuf and dacdrv, then up the middle channel to the analog blocks, and wake
+    # Enable: the port, clkbuf and dacdrv, then up the middle channel to the analog blocks. Wake and the
+    # comparator take it from dacdrv's right side.
     y_en = 38.0
     top.box("met4", 0.0, y_en - 0.3, 140.25, y_en + 0.3)
     port(top, "met4", 0.0, 2.0, y_en, 0.6, "en")
