@@ -379,3 +379,11 @@ clock buffer, the DAC driver, the wake chain and the top level.
      - serious
      - Tracks trimmed and mirrored, and the twin NOR's pull-ups from 4.8 to 6 um. 0.156 ns at ss.
      - ``dacdrv_cell_width``, ``dac_charge``, ``dac_edges``
+   * - W4
+     - The top-level wiring on q and qb slowed the comparator's decision past its limit
+     - With the comparator above rnet2, q and qb carried 93.9 and 69.7 fF of wiring, and the decision took 10.94 ns
+       at ss against 10.
+     - serious
+     - The comparator moved into the digital strip beside the DAC driver, q's column kept clear of its
+       neighbours. 24.3 and 12.7 fF, 9.94 ns at ss.
+     - ``comp_decision``

@@ -713,7 +713,7 @@ resistors. The digital strip at the bottom holds clkbuf, dacdrv and wake under a
 DAC driver centred between the networks so that its six met3 outputs rise straight up the middle channel. vrefp,
 vrefn and vcm also run as 2 um met4 lines along the switch rows. Two MIMs between vdd and vss fill the free
 corners (39 pF). At the rising clock edge the `mod` bench draws about 2 pC in 0.6 ns from vdd (peak_supply_ma 5.0
-at tt), which 39 pF holds to about 50 mV of droop. The cell is 347.7 by 647.6 um, 0.225 mm² against the 0.25 mm²
+at tt), which 39 pF holds to about 50 mV of droop. The cell was 347.7 by 647.6 um, 0.225 mm² against the 0.25 mm²
 budget. In signoff/top.toml DRC has no error in either deck, LVS matches 405 devices and 11 ports, and the LEF
 check passes (run of e171165).
 
@@ -742,3 +742,29 @@ DAC driver. The comparator bench, which holds the DAC driver, took 1.16 times it
 One more cut was tried on the modulator rig: reltol=2e-3 on top of chgtol=3e-14. On the short run it took 16 %
 off the iterations and the time points, but over the nine `mod` points it moved the corrected estimate by up to
 9.6e-4 of full scale (ss, +0.5), a gain change of about 0.19 %, against the 5e-4 allowed, so it was not kept.
+
+## Comparator decision time with the top-level wiring
+
+With the comparator above rnet2, q and qb ran about 350 um down the right edge to the DAC driver, and q on to its
+port. The extraction put 93.9 and 69.7 fF of wiring on them, and the SR latch took 10.94 ns at ss against 10 ns
+(10.70 at ss_cold_fastrc). The comparator now lies on its side in the digital strip, above wake and right of the
+DAC driver, with wake and the strip's supply lines 20 um lower to make room, so mod2 is 347.7 by 667.6 um (0.232
+mm²). The comparator cell itself is unchanged. x2p and x2n come down rnet2's output spines to its inputs at the
+right end of the strip, away from the clock, q and qb at its left end, and screened by vss from wake's clock phases
+and from the bias line. inp is reached from under the comparator and inn from over it, so x2n's spine runs on as
+far as x2p's, which keeps the two wires at 37.6 and 35.6 fF. The comparator's bias line now runs down the right
+edge (ibc 57.0 fF against 15.1).
+
+| Attempt | Change | q / qb wiring | decision at ss | at ss_cold_fastrc |
+|---|---|---|---|---|
+| d212abe | comparator above rnet2 | 93.9 / 69.7 fF | 10.94 ns | 10.70 ns |
+| 1 | comparator in the strip, clk, q, qb, en and vdd columns at 1 um pitch | 34.6 / 15.1 fF | 10.09 ns | not run |
+| 2 | q and qb columns apart, a vdd column between q and the clock | 26.3 / 12.6 fF | 9.99 ns | 9.74 ns |
+| 3 | no vdd column, q's column at least 1.8 um from every neighbour | 24.3 / 12.7 fF | 9.94 ns | 9.69 ns |
+
+In the first two attempts only cw_q and cw_qb changed in the bench, and the third took every load from its
+extraction (4c72a2b). In attempt 1 the clock column beside q's added 11.6 fF from q to ck, and q and qb side by
+side 9 fF between them, which counts twice because they swing in opposite directions. The vdd column in attempt 2
+only moved q's coupling from ck to vdd, since ck is steady while the latch decides. The margin at ss is 0.06 ns.
+When en got its own column beside the DAC driver, its old riser was left in the script, touched q's new column,
+and LVS found en and q shorted. The riser is gone.
