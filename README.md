@@ -30,11 +30,11 @@ datasheet, under doc/.
 
 ## Results
 
-Every figure below comes from the CI run on a clean clone of commit d212abe on 2026-12-24 (`.ci/run` with an empty
+Every figure below comes from the CI run on a clean clone of commit 7188677 on 2026-12-24 (`.ci/run` with an empty
 HOME on eight CPUs, which ran `signoff run` on signoff/core.toml, signoff/crossing.toml, signoff/hursd2.toml and
 signoff/top.toml). core.toml ended in SIGNOFF PASS, and crossing.toml, hursd2.toml and top.toml in SIGNOFF OPEN:
-every row was met except the comparator's smallest resolved input and its decision time at ss, which are on the
-pending list (signoff/pending) with their best figures, and top.toml has no rows yet. Every leaf cell is simulated
+every row was met except the comparator's smallest resolved input, which is on the pending list (signoff/pending)
+with its best figure, and top.toml has no rows yet. Every leaf cell is simulated
 from the netlist that signoff extracts from its layout (capacitance only), and the wiring between the blocks comes
 in as the capacitances that the extraction of the drawn mod2 gives (doc/mod2_layout.png, 0.232 mm²), which
 analog/mod2.spice holds. signoff's own table calls such a run "schematic", so the Source column here says
@@ -45,7 +45,7 @@ run, has every row at every corner.
 |---|---|---|---|---|
 | Density error at -0.5, 0 and +0.5 of full scale, tt / every corner | ≤ 0.02 | 0.0078 / 0.0078 (tt) | extracted cells | CI, `mod` |
 | Wake-up time | ≤ 2 us | 0.56 us (ss) | extracted cells | CI, `mod` |
-| Active power at tt, 1.8 V, 27 C | ≤ 1.0 mW | 0.534 mW | extracted cells | CI, `mod` |
+| Active power at tt, 1.8 V, 27 C | ≤ 1.0 mW | 0.533 mW | extracted cells | CI, `mod` |
 | Power-down current at ff, 1.9 V, 85 C | ≤ 5 uA (stretch 1 uA) | 0.048 uA | extracted cells | CI, `pd` |
 | OTA1 phase margin, differential / common mode | ≥ 55 deg | 75.5 / 61.3 deg (ff) | extracted cells | CI, `pm1` |
 | OTA2 phase margin, differential / common mode | ≥ 55 deg | 73.1 / 69.7 deg (ff) | extracted cells | CI, `pm2` |
@@ -53,10 +53,10 @@ run, has every row at every corner.
 | OTA1 input offset, 3 sigma of 50 samples | ≤ 9 mV | 3.13 mV | extracted cells, mismatch | CI, `offset1` |
 | SNDR at -6 dBFS with 20 ps jitter, noise from .noise | ≥ 74 dB | 77.4 dB (ff) | model | CI, `model` |
 | Dynamic range (stretch) | ≥ 80 dB | 85.4 dB (tt) | model | CI, `model` |
-| Model against transistors, density gap | ≤ 0.02 | 0.0078 (tt, -0.5) | model and extracted cells | CI, `mod` |
-| Corrected input estimate less the input (project row) | ±2.5e-3 | -8.5e-4 (ss, -0.5) | extracted cells | CI, `mod` |
+| Model against transistors, density gap | ≤ 0.02 | 0.0156 (tt, -0.5) | model and extracted cells | CI, `mod` |
+| Corrected input estimate less the input (project row) | ±2.5e-3 | 7.1e-4 (ff, -0.5) | extracted cells | CI, `mod` |
 | Comparator smallest resolved input (project row) | ≤ 10 uV | 100 uV (tt, ss), unmet | extracted cells | CI, `comp` |
-| Comparator decision time at 1 mV (project row) | ≤ 10 ns | 10.9 ns (ss), unmet | extracted cells | CI, `comp` |
+| Comparator decision time at 1 mV (project row) | ≤ 10 ns | 9.94 ns (ss) | extracted cells | CI, `comp` |
 | Decimator bench failures / words compared | 0 / ≥ 100 | 0 / 149 | logic simulation | CI, `decim` |
 | Decimator reset test, unknown output bits | 0 | 0 | logic simulation | CI, `decim_reset` |
 | Decimator setup / hold slack, slow and fast, 5 % derate | ≥ 0 ns | 7.758 / 0.180 ns | routed layout | CI, `decim_flow` |
@@ -72,9 +72,9 @@ agreed within 1.4e-10 of full scale over each 1,000-clock segment, and no bit mo
 
 The other project rows (the drawn cells' own rows in core.toml, DAC driver, noise, common mode, input current in
 power-down, the hot and cold crossings) met their limits in the same run, except the comparator's smallest
-resolved input at the hot and cold crossings and its decision time at the cold crossing of ss, and are listed in
-the datasheet. The CI run of d212abe took 1203 s of wall time on eight CPUs and 5997 s of CPU, with other work on
-two of them, so it is no measure in mod-units. The crossings of the operating
+resolved input at the hot and cold crossings, and are listed in the datasheet. The CI run of 7188677 took 1425 s
+of wall time on eight CPUs and 7597 s of CPU. With all eight busy each run costs more CPU than on two pinned CPUs
+here, so it is no measure in mod-units. The crossings of the operating
 ranges, with the modulator at each, are in doc/crossings.md.
 
 Outside CI, `make sine` on commit 25985d1 ran the transistor modulator (drawn core extracted) at tt with a -6 dBFS
@@ -145,7 +145,9 @@ and the klayout module, from requirements.txt), and installs python3-venv with a
 
 CI (.ci/run) installs what it uses and runs `make test`.
 
-These targets were run from fresh clones with an empty HOME for the drawn second integrator and comparator:
+With every leaf cell and mod2 drawn, `make test` ran from fresh clones with an empty HOME through .ci/run (d212abe
+and 7188677), and with it `make gds`; the other targets were not run from a fresh clone for them. These targets were
+run from fresh clones with an empty HOME for the drawn second integrator and comparator:
 `make test` (through .ci/run, bb2e5e1), `make typ`, `make model`, `make core`, `make picture`, `make corners` and `make crossings`
 (bb2e5e1; `make corners` stopped at its mismatch samples, whose fix is described in doc/design_notes.md, "The mod
 bench in a mismatch sample", and its mismatch step was then rerun for one sample), `make model-bench`, `make
