@@ -572,7 +572,7 @@ and the model's block decks, which repeat at each of the three inputs of a corne
 
 ## Cutting the CI time
 
-The run of bb2e5e1 was 13.8 mod-units. Four cuts were tried, each against the same tree without it, side by side
+The run of bb2e5e1 was 13.8 mod-units. Five cuts were tried, each against the same tree without it, side by side
 on one machine.
 
 | Attempt | Result | Kept |
