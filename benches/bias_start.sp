@@ -28,13 +28,8 @@ ven en_src 0 pwl(0 0 100u {vdd} 140u {vdd} 140.01u 0 145u 0 145.01u {vdd})
 ren en_src en 1k
 
 * bias current meter
-* A copy of the reference resistor's three strips at the voltage of nres carries the bias current.
-* Extraction renumbers the bias devices, so a probe of mn2 would find nothing, but it keeps the nres
-* label. The meter sits at the grounded end, where the copy's body capacitance carries no current.
 ebias_copy bias_copy 0 xbias.nres 0 1
-xrbias_copy1 bias_copy copy_a 0 sky130_fd_pr__res_high_po w=1 l=25.31
-xrbias_copy2 copy_b copy_a 0 sky130_fd_pr__res_high_po w=1 l=25.31
-xrbias_copy3 copy_b bias_meter 0 sky130_fd_pr__res_high_po w=1 l=25.31
+xrbias_copy bias_copy bias_meter rref_copy
 vbias_meter bias_meter 0 0
 
 .save i(vdd_bias) v(vdd_bias) i(vbias_meter) v(xbias.arm) v(xbias.armb) v(xbias.su)

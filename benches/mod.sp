@@ -2,6 +2,7 @@
 .param vin_fs=0
 .include mod_rig.inc
 .include dc_drive.inc
+.include bias.inc
 
 * first wake at 0.1 us, power-down at 2.1 us, measured wake at 3.5609 us
 * The measured wake is 13 clock periods earlier than the 6.1 us it once was, so it meets the clock at
@@ -9,13 +10,8 @@
 ven en_src 0 pwl(0 0 100n 0 101n {vdd} 2100n {vdd} 2101n 0 3560.9375n 0 3561.9375n {vdd})
 
 * bias current meter
-* A copy of the reference resistor's three strips at the voltage of nres carries the bias current.
-* Extraction renumbers the bias devices, so a probe of mn2 would find nothing, but it keeps the nres
-* label. The meter sits at the grounded end, where the copy's body capacitance carries no current.
 ebias_copy bias_copy 0 xdut.xbias.nres 0 1
-xrbias_copy1 bias_copy copy_a 0 sky130_fd_pr__res_high_po w=1 l=25.31
-xrbias_copy2 copy_b copy_a 0 sky130_fd_pr__res_high_po w=1 l=25.31
-xrbias_copy3 copy_b bias_meter 0 sky130_fd_pr__res_high_po w=1 l=25.31
+xrbias_copy bias_copy bias_meter rref_copy
 vbias_meter bias_meter 0 0
 
 .control

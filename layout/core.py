@@ -556,7 +556,7 @@ def main():
 
     drawings = {"comp": comp, "bias": bias, "clkbuf": clkbuf, "wake": wake, "dacdrv": dacdrv}
     os.makedirs("build/gds", exist_ok=True)
-    for name in ("ota1", "ota2", "rnet1", "rnet2", "comp", "bias", "clkbuf", "wake", "dacdrv"):
+    for name in (*OTA_SIZES, *RNET_SIZES, *drawings):
         layout = db.Layout()
         layout.dbu = 0.001
         if name in OTA_SIZES:
