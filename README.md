@@ -86,8 +86,12 @@ sine over 8,192 clocks, in 3521 s of CPU, beside the model with its noise off on
 | In-band noise | -85.8 dBFS | -88.1 dBFS |
 | Second / third harmonic | -85.7 / -89.0 dBc | -90.3 / -92.5 dBc |
 
-The SNDR agrees within 0.9 dB and the model shows both harmonics, but it places them 3.5 to 4.5 dB below the
-transistors'. That difference has not been traced (doc/design_notes.md).
+This is one record against one record, which resolves none of these differences. With h2 to h4 left out, an
+8,192-clock record keeps about 10 noise bins, and the jitter noise in a harmonic's 5-bin lobe is about -91 dBc at
+-6 dBFS, so neither record's h3 stands clear of its noise (finding U4 of the design review, whose quiet model over
+16 clock-jitter seeds at tt scattered by 1.1 dB rms in SNDR; that spread was not rerun here). The 0.9 dB SNDR gap
+and the 3.5 to 4.5 dB harmonic gap are therefore not a finding about the model. The comparison against a spread
+over seeds, and on jitter-free low-tone records for the harmonics, is on the pending list (model-closed).
 
 ### Run time
 
