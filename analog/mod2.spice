@@ -11,6 +11,7 @@ xdacdrv vdd vss en ck q qb dp dpb dn dnb dz dzb dacdrv
 * supply decoupling in the free corners of the layout
 xcdec1 vdd vss sky130_fd_pr__cap_mim_m3_1 w=60 l=230
 xcdec2 vdd vss sky130_fd_pr__cap_mim_m3_1 w=79 l=73
+xcdec3 vdd vss sky130_fd_pr__cap_mim_m3_1 w=91 l=159
 
 * top-level wiring, block to block
 * Each value is the net's capacitance in the extraction of the drawn mod2 (signoff extract signoff/top.toml

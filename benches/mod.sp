@@ -1,6 +1,7 @@
 * hursd2 modulator: first wake, conversion, power-down, measured wake and density window
 .param vin_fs=0
 .include mod_rig.inc
+.include mod_levels.inc
 .include dc_drive.inc
 .include bias.inc
 
@@ -10,7 +11,7 @@
 ven en_src 0 pwl(0 0 100n 0 101n {vdd} 2100n {vdd} 2101n 0 3560.9375n 0 3561.9375n {vdd})
 
 * bias current meter
-ebias_copy bias_copy 0 xdut.xbias.nres 0 1
+ebias_copy bias_copy 0 nres_tap 0 1
 xrbias_copy bias_copy bias_meter rref_copy
 vbias_meter bias_meter 0 0
 

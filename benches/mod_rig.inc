@@ -1,5 +1,6 @@
 * Modulator rig shared by the mod, pd and sine benches: supply, references and the modulator.
-* The deck drives inp_src, inn_src, clk_src and en_src.
+* The deck drives inp_src, inn_src, clk_src and en_src, and includes the modulator's levels above the
+* leaf cells (mod_levels.inc), or in the top-level bench nothing more (mod_drawn.inc).
 
 * mod and pd run at reltol=1e-3, against 1e-4 for the other benches. This line comes after the
 * configuration's options and overrides them. pd then takes 0.65 of its former CPU time, mod about
@@ -25,10 +26,6 @@
 * control only, outside the circuit.
 vstep step 0 pwl(0 0 2n 0 4n 0 6n 0 8n 0 10n 0 195.3125n 0) r=0 td=19.7n
 rstep step 0 1k
-
-.include ../analog/integ1.spice
-.include ../analog/integ2.spice
-.include ../analog/mod2.spice
 
 * supply and references
 vdd vdd 0 {vdd}

@@ -1,6 +1,7 @@
 * hursd2 power-down supply current, entered from a running loop
 .param vin_fs=0.3
 .include mod_rig.inc
+.include mod_levels.inc
 .include dc_drive.inc
 
 * wake at 0.1 us, power-down at 3.1 us

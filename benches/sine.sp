@@ -2,6 +2,7 @@
 .param sine_bin=7 record_clocks=8192
 .param sine_hz={sine_bin*5.12e6/record_clocks}
 .include mod_rig.inc
+.include mod_levels.inc
 
 * -6 dBFS, 0.4 V differential peak, coherent with the record
 vinp_src inp_src 0 sin({vcm} 0.2 {sine_hz})

@@ -259,12 +259,20 @@ def mod2(layout):
     for y in (y_ota1, y_ota2, y_bias):
         top.via("via2", en_x, y)
 
-    # Phases: each dacdrv output rises on its own met3 column in the middle channel to its line
-    for net in ("dp", "dpb", "dz", "dzb", "dnb", "dn"):
+    # Phases: each dacdrv output rises on its own met3 column in the middle channel, hops on met4 to
+    # its place in a column group 0.8 um apart under the lines, and rises on to its line. dp moves
+    # right and dn left, so the hop adds to dp's way to rnet1 what its place saves, and to dn's way to
+    # rnet2; dp and dn, and dpb and dnb, reach rnet1 and rnet2 through lengths within 1.6 um of each
+    # other (10.8 um apart when each rose straight from its pin). dz and dzb hop first, out to either
+    # side, since a column may rise past another's lower part only where that one has hopped away.
+    for net, x_line, y_hop in (("dz", 160.9, 168.0), ("dzb", 175.0, 169.2), ("dp", 168.4, 170.4),
+                               ("dn", 169.2, 171.6), ("dpb", 167.6, 172.8), ("dnb", 166.8, 174.0)):
         x, y = driver.pin(net)
         y_line = net1.track(net)[0]
-        top.box("met3", x - 0.25, y - 0.5, x + 0.25, y_line + 0.25)
-        top.via("via2", x, y_line)
+        top.box("met3", x - 0.25, y - 0.5, x + 0.25, y_hop + 0.25)
+        hop(top, y_hop, x, x_line)
+        column(top, x_line, y_hop, y_line)
+        top.via("via2", x_line, y_line)
 
     # Integrator resets: wake's outputs up beside dacdrv, over its top and up the middle channel
     for net, x_side, y_over, x_trunk in (("rst", lanes["rst"], 86.6, 174.0), ("rstb", lanes["rstb"], 87.4, 164.0)):
@@ -359,14 +367,20 @@ def mod2(layout):
         top.box("met3", x - 0.25, y - 0.25, x + 0.25, y + 0.25)
 
     # Decoupling. In the tt mod run i(vdd) peaks at 5 mA for about 0.6 ns after each rising clock
-    # edge, about 2 pC above the 0.29 mA average, so 40 pF keeps the droop near 50 mV even if the
-    # supply pins give none of that charge. Two MIMs fill the free corners left of ota1 and left of
-    # the strip, about 39 pF in all.
+    # edge, about 2 pC above the 0.29 mA average, and at ff it peaks at 7.5 mA. Two MIMs fill the free
+    # corners left of ota1 and left of the strip, about 39 pF, and a third the free space right of
+    # ota2 under the bias cell, about 29 pF more, so that the droop stays under 50 mV at ff even if
+    # the supply pins give none of the edge charge.
     for x1, y1, x2, y2, y_tie in ((7.0, 369.0, 67.0, 599.0, 380.0), (7.0, -38.0, 86.0, 35.0, 0.0)):
         decoupling(top, x1, y1, x2, y2)
         top.box("met3", 3.2, y_tie - 0.5, x1, y_tie + 0.5)
         top.box("met4", 2.0 - 0.25, y_tie + 9.7, x1 + 2.0, y_tie + 10.3)
         top.via("via3", 2.0, y_tie + 10.0)
+    # the third: top plate down a met4 strap to the vdd line of the switch rows, bottom plate across
+    # to the vss column that shields rnet2's output spines
+    decoupling(top, 238.5, 369.0, 329.5, 528.0)
+    top.box("met4", 326.0, vdd_line - 0.5, 328.0, 370.0)
+    top.box("met3", 329.5, 400.0, 333.25, 410.0)
 
     return top
 

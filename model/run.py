@@ -96,21 +96,32 @@ def sndr(folder):
         print(done.stdout.strip())
 
 
-def mod(folder, vin_fs):
-    """The modulator on transistors, its figures, then the model over the same window after the same wake."""
+def mod(folder, vin_fs, drawn_top=False):
+    """The modulator on transistors, its figures, then the model over the same window after the same wake.
+
+    drawn_top: the configuration's netlist is mod2 extracted whole (signoff/top.toml), so the deck takes
+    benches/mod_drawn.inc for the levels above the leaf cells, and the model is not run, since its block
+    parameters come from benches on the leaf cells."""
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
 
     # transistors: first wake, power-down, the measured wake and the density window
-    deck = (ROOT / "benches" / "mod.sp").read_text().replace(".include ", f".include {ROOT}/benches/")
-    if ".param vin_fs=0\n" not in deck:
-        raise RunError("benches/mod.sp has no line '.param vin_fs=0' to set the input on")
-    deck = deck.replace(".param vin_fs=0\n", f".param vin_fs={vin_fs}\n")
+    deck = (ROOT / "benches" / "mod.sp").read_text()
+    for line, value in ((".param vin_fs=0\n", f".param vin_fs={vin_fs}\n"),
+                        (".include mod_levels.inc\n", ".include mod_drawn.inc\n" if drawn_top else None)):
+        if line not in deck:
+            raise RunError(f"benches/mod.sp has no line {line.strip()!r}")
+        if value:
+            deck = deck.replace(line, value)
+    deck = deck.replace(".include ", f".include {ROOT}/benches/")
     lines = deck.split("\n")
     deck = "\n".join([lines[0], f".include {header}", f".include {netlist}"] + lines[1:])
     extract.run_deck(deck, "mod.sp", folder)
     data = mod_figures.read_wrdata(Path(folder) / "mod.dat")
     figures = mod_figures.figures(data, mod_figures.design_current(ROOT / "benches" / "bias.inc"))
     mod_figures.report(figures)
+    if drawn_top:
+        print("drawn top level: no density_gap, since the model's block parameters come from the leaf cells' benches")
+        return
 
     # The model takes nominal block parameters. In a mismatch sample the offsets push the noise deck's
     # integrators off their operating point, which that deck refuses, so the sample stops at the figures.
@@ -135,6 +146,7 @@ def mod(folder, vin_fs):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("bench", choices=["sndr", "mod"])
+    parser.add_argument("--drawn-top", action="store_true", help="mod on mod2 extracted whole (signoff/top.toml)")
     args = parser.parse_args(argv)
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
@@ -146,7 +158,7 @@ def main(argv=None):
             vin_fs = os.environ.get("SIGNOFF_VIN_FS")
             if vin_fs is None:
                 raise RunError("SIGNOFF_VIN_FS is not set")
-            mod(folder, float(vin_fs))
+            mod(folder, float(vin_fs), args.drawn_top)
     except (RunError, extract.ExtractError, mod_figures.BenchError, KeyError, OSError) as error:
         sys.exit(f"model {args.bench}: {error}")
 
