@@ -22,14 +22,14 @@ xbuf vdd 0 en clk ck clkbuf
 cw_ck ck 0 43.1f
 xwake vdd 0 en ck rst rstb ready wake
 cw_rst rst 0 75.1f
-cw_rstb rstb 0 85.3f
+cw_rstb rstb 0 82.8f
 cready ready 0 10f
 
 * bias, with the two OTA inputs as diode loads
 xbias vdd 0 en ib1 ib2 ibc bias
 xload1 ib1 ib1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xload2 ib2 ib2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-cw_ibc ibc 0 57.0f
+cw_ibc ibc 0 56.8f
 
 * differential input, alternating in sign at 1 mV so q toggles on every decision
 * It starts at -1 mV, then four periods at each of 1 mV, 100 uV, 10 uV and 1 uV. Each level is
@@ -77,12 +77,12 @@ xdrv vdd 0 en ck q qb dp dpb dn dnb dz dzb dacdrv
 vhold hold 0 {vcm}
 xnet1 vdd 0 hold hold hold hold hold hold vrefp vrefn vcm dp dpb dn dnb dz dzb rst rstb rnet1
 xnet2 vdd 0 hold hold hold hold hold hold vrefp vrefn vcm dp dpb dn dnb dz dzb rst rstb rnet2
-cw_dp dp 0 52.7f
-cw_dpb dpb 0 57.5f
-cw_dn dn 0 58.6f
-cw_dnb dnb 0 44.6f
-cw_dz dz 0 54.7f
-cw_dzb dzb 0 52.5f
+cw_dp dp 0 54.5f
+cw_dpb dpb 0 60.3f
+cw_dn dn 0 59.6f
+cw_dnb dnb 0 48.1f
+cw_dz dz 0 56.2f
+cw_dzb dzb 0 55.5f
 
 * time step control, not part of the circuit
 * While a decision is still a few microvolts, its error does not show in the truncation error, and

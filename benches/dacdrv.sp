@@ -31,7 +31,7 @@ xbuf vddbuf 0 en clk ck clkbuf
 cw_ck ck 0 43.1f
 xwake vddwk 0 en ck rst rstb ready wake
 cw_rst rst 0 75.1f
-cw_rstb rstb 0 85.3f
+cw_rstb rstb 0 82.8f
 cready ready 0 10f
 
 * comparator on a slow differential sine, so q runs in both states
@@ -39,7 +39,7 @@ cready ready 0 10f
 xbias vdd 0 en ib1 ib2 ibc bias
 xload1 ib1 ib1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xload2 ib2 ib2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-cw_ibc ibc 0 57.0f
+cw_ibc ibc 0 56.8f
 vx2p x2p_src 0 sin({vcm} 10m 1meg 0 0 90)
 vx2n x2n_src 0 sin({vcm} -10m 1meg 0 0 90)
 rx2p x2p_src x2p 500
@@ -60,12 +60,12 @@ vsump sump 0 {vcm}
 vsumn sumn 0 {vcm}
 xnet1 vdd 0 hold hold sump sumn hold hold vrefp vrefn vcm dp dpb dn dnb dz dzb rst rstb rnet1
 xnet2 vdd 0 hold hold hold hold hold hold vrefp vrefn vcm dp dpb dn dnb dz dzb rst rstb rnet2
-cw_dp dp 0 52.7f
-cw_dpb dpb 0 57.5f
-cw_dn dn 0 58.6f
-cw_dnb dnb 0 44.6f
-cw_dz dz 0 54.7f
-cw_dzb dzb 0 52.5f
+cw_dp dp 0 54.5f
+cw_dpb dpb 0 60.3f
+cw_dn dn 0 59.6f
+cw_dnb dnb 0 48.1f
+cw_dz dz 0 56.2f
+cw_dzb dzb 0 55.5f
 
 * replica DAC1 legs that set the switching thresholds
 * A switch counts as switched where its leg carries half of its full current, which is where
