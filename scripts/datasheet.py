@@ -16,7 +16,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 
-CONFIGS = ("hursd2", "crossing", "core")
+CONFIGS = ("hursd2", "crossing", "core", "top")
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 CORNERS = ("ss", "tt", "ff")
 BAND_HZ = 20e3
@@ -63,6 +63,12 @@ ESTIMATE_LIKE = {"dacdrv": "comp", "clkbuf": "comp", "wake": "comp"}
 ESTIMATE_DEFAULT = "ota1"
 
 FIGURE_LINE = re.compile(r"^(\w+) = (\S+)\s*$")
+# The kit's MIM capacitance (sky130 cap_mim_m3_1: camimc in fF/um2, cpmimc in fF/um) at each corner's cap
+# setting in signoff/top.toml: high at ss, typical at tt, low at ff
+MIM_CAP = {"ss": (2.231, 0.35), "tt": (2.00, 0.19), "ff": (1.778, 0.03)}
+MIM_MODEL = "sky130_fd_pr__cap_mim_m3_1"
+# the top-level rows' input, whose run folders hold the supply currents
+TOP_VIN_FS = 0.5
 
 
 class DatasheetError(Exception):
@@ -331,12 +337,12 @@ def row_table(rows, values, sources, reasons, config_name, run):
 
 # Run logs
 
-def run_figures(folder):
-    """Every "name = number" line of a run folder's run.log and post.log."""
+def run_figures(folder, names=("run.log", "post.log")):
+    """Every "name = number" line of a run folder's logs (a deck's run.log and post.log, or a command's log)."""
     folder = Path(folder)
-    logs = [folder / name for name in ("run.log", "post.log") if (folder / name).is_file()]
+    logs = [folder / name for name in names if (folder / name).is_file()]
     if not logs:
-        raise DatasheetError(f"{folder}/run.log is missing")
+        raise DatasheetError(f"{folder}/{names[0]} is missing")
     figures = {}
     for log in logs:
         for line in log.read_text().splitlines():
@@ -458,6 +464,63 @@ def area_table(core_report, flow_log, config, root, run):
             "because their contacts, wells and spacing outweigh their gates as its do. "
             "The estimate leaves out the wiring between blocks.")
     return "\n".join(lines), note
+
+
+def decoupling_pf(path, corner="tt"):
+    """Number and capacitance (pF) at a corner of the MIMs between vdd and vss in a netlist."""
+    per_um2, per_um = MIM_CAP[corner]
+    count, total_ff = 0, 0.0
+    for line in _spice_lines(path):
+        words = line.split()
+        if len(words) < 4 or words[3].lower() != MIM_MODEL or {words[1], words[2]} != {"vdd", "vss"}:
+            continue
+        size = dict(word.split("=", 1) for word in words[4:] if "=" in word)
+        try:
+            w, l = float(size["w"]), float(size["l"])
+        except (KeyError, ValueError):
+            raise DatasheetError(f"{path}: {words[0]} has no w and l") from None
+        count += 1
+        total_ff += per_um2 * w * l + per_um * 2 * (w + l)
+    if not count:
+        raise DatasheetError(f"{path}: no {MIM_MODEL} between vdd and vss")
+    return count, total_ff / 1000
+
+
+def top_table(top_dir, netlist, run):
+    """The whole modulator: mod2's area, its supply current at each corner, and its decoupling."""
+    top_dir = Path(top_dir)
+    report_path = top_dir / "report.json"
+    if not report_path.is_file():
+        raise DatasheetError(f"{report_path} is missing")
+    area = json.loads(report_path.read_text()).get("figures", {}).get("mod2.area_um2")
+    if not isinstance(area, (int, float)) or area <= 0:
+        raise DatasheetError(f"{report_path}: no mod2.area_um2")
+    currents = {}
+    for corner in CORNERS:
+        folder = top_dir / "spec" / "mod" / f"{corner}_vin_fs_{TOP_VIN_FS}"
+        figures = run_figures(folder, names=("command.log",))
+        missing = [name for name in ("supply_ma", "peak_supply_ma", "edge_charge_pc") if name not in figures]
+        if missing:
+            raise DatasheetError(f"{folder}: no {', '.join(missing)} in its log")
+        currents[corner] = figures
+    decoupling = {corner: decoupling_pf(netlist, corner) for corner in CORNERS}
+    lines = ["| Figure | ss | tt | ff | Source | Run |", "|---|---|---|---|---|---|",
+             f"| Area of mod2, the drawn modulator (um2) | | {area:,.0f} | | LVS of signoff/top.toml | {run} |"]
+    source = f"`mod` on mod2 extracted whole, {TOP_VIN_FS:+} of full scale"
+    for label, name in (("Supply current, average over the density window (mA)", "supply_ma"),
+                        ("Supply current, largest sample at a clock edge (mA)", "peak_supply_ma"),
+                        ("Charge drawn above the average at a rising clock edge, largest (pC)", "edge_charge_pc")):
+        cells = " | ".join(format_number(currents[corner][name], 3) for corner in CORNERS)
+        lines.append(f"| {label} | {cells} | {source} | {run} |")
+    count = decoupling["tt"][0]
+    cells = " | ".join(format_number(decoupling[corner][1], 3) for corner in CORNERS)
+    lines.append(f"| Decoupling between vdd and vss, {count} MIMs (pF) | {cells} | "
+                 f"{Path(netlist).name}, which LVS matches to the layout, at the corner's MIM capacitance | {run} |")
+    droop = " | ".join(format_number(currents[corner]["edge_charge_pc"] / decoupling[corner][1] * 1e3, 3)
+                       for corner in CORNERS)
+    lines.append(f"| Supply droop at that edge if the supply pins give none of its charge (mV) | {droop} | "
+                 f"edge charge over decoupling | {run} |")
+    return "\n".join(lines)
 
 
 # Plots
@@ -652,9 +715,12 @@ def build(root, build_dir, out_dir):
     model_dir, model_where = model_folder(spec_dir, values["hursd2"])
     loop_gain = spec_dir / "pm1/tt/pm_loop.dat"
     core_report = signoff_dir / "core/report.json"
+    top_dir = signoff_dir / "top"
     flow_log = spec_dir / "decim_flow/tt/command.log"
     inputs = [signoff_dir / name / "spec/values.csv" for name in CONFIGS]
     inputs += [model_dir / "spectrum.csv", model_dir / "sweep.csv", loop_gain, core_report, flow_log]
+    inputs += [top_dir / "report.json"]
+    inputs += [top_dir / "spec/mod" / f"{corner}_vin_fs_{TOP_VIN_FS}" / "command.log" for corner in CORNERS]
     inputs += [spec_dir / bench / corner / "run.log" for _, bench, _ in CORNER_FIGURES for corner in CORNERS]
     check_after_run(inputs, run_path)
 
@@ -669,7 +735,9 @@ def build(root, build_dir, out_dir):
                                    "crossing", run_label),
         "core_rows": row_table(configs["core"]["spec"], values["core"], sources["core"], reasons, "core",
                                run_label),
+        "top_rows": row_table(configs["top"]["spec"], values["top"], sources["top"], reasons, "top", run_label),
     }
+    tables["top_level"] = top_table(top_dir, root / "analog/mod2.spice", run_label)
     sigma = offset_sigma(values["hursd2"].get("offset_ota1", []))
     tables["corner_rows"] = (corner_table(spec_dir, sources["hursd2"], run_label) + "\n"
                              f"| OTA1 input offset, sigma over 50 samples (mV) | | {format_number(sigma, 3)} | "

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Figures of the modulator bench: density, density_error, wake_us, active_mw and the corrected input estimate."""
+"""Figures of the modulator bench: density, density_error, wake_us, active_mw, the corrected input estimate, and
+the supply current with the charge drawn at each clock edge."""
 import argparse
 import re
 import sys
@@ -12,6 +13,8 @@ WINDOW_DELAY = 4e-6   # window opens this long after the measured wake
 BIAS_TOLERANCE = 0.01
 CM_TOLERANCE = 10e-3
 FINAL_PERIODS = 20    # periods averaged for a final value
+EDGE_BEFORE = 1e-9    # edge charge: from this long before a rising clock edge
+EDGE_AFTER = 5e-9     # to this long after it, where the supply current is back near its average
 K1_NOMINAL = 2 / 7    # T/(Rin C1)
 
 
@@ -154,6 +157,23 @@ def supply_current(data, window):
     return average, float(drawn[inside].max())
 
 
+def edge_charge(data, supply, window, average):
+    """Largest charge drawn above the average current from 1 ns before to 5 ns after a rising clock edge
+    of the window: what the decoupling must give where the supply pins give none of it."""
+    time = column(data, "time")
+    drawn = -column(data, "i(vdd)")
+    rises = crossings(time, column(data, "v(clk)"), supply / 2, rising=True)
+    rises = rises[(rises - EDGE_BEFORE >= window[0]) & (rises + EDGE_AFTER <= window[-1])]
+    if not len(rises):
+        raise BenchError("no rising clock edge inside the density window")
+    # The net charge, not its positive part: the current rings by a few mA from sample to sample at the
+    # edge (the integration method's, since the supply is ideal), and the swings cancel.
+    excess = drawn - average
+    cumulative = np.concatenate(([0.0], np.cumsum(np.diff(time) * (excess[1:] + excess[:-1]) / 2)))
+    charge = np.interp(rises + EDGE_AFTER, time, cumulative) - np.interp(rises - EDGE_BEFORE, time, cumulative)
+    return float(charge.max())
+
+
 def design_current(path):
     """The bias reference's design current in uA, from the .csparam line that the benches include."""
     path = Path(path)
@@ -189,6 +209,7 @@ def figures(data, bias_ua):
               "active_mw": active_power(data, window) * 1e3, "bias_ua_final": bias_final * 1e6}
     average, peak = supply_current(data, window)
     result["supply_ma"], result["peak_supply_ma"] = average * 1e3, peak * 1e3
+    result["edge_charge_pc"] = edge_charge(data, supply, window, average) * 1e12
     if settle is not None:
         result["wake_us"] = settle * 1e6
     return result

@@ -246,7 +246,16 @@ def signoff_tree(build, sndr=True):
     areas.update({cell: 1000.0 for cell in datasheet.drawn_cells(core) if cell not in areas})
     (signoff / "core/report.json").write_text(json.dumps({"figures": {f"{cell}.area_um2": area
                                                                       for cell, area in areas.items()}}))
+    (signoff / "top/report.json").write_text(json.dumps({"figures": {"mod2.area_um2": 232133.0}}))
+    for corner, (average, peak, charge) in TOP_CURRENTS.items():
+        folder = signoff / f"top/spec/mod/{corner}_vin_fs_0.5"
+        folder.mkdir(parents=True)
+        (folder / "command.log").write_text(f"density = 0.507812\nsupply_ma = {average}\npeak_supply_ma = {peak}\n"
+                                            f"edge_charge_pc = {charge}\n")
     return signoff
+
+
+TOP_CURRENTS = {"ss": (0.21, 4.1, 1.9), "tt": (0.296, 5.71, 2.26), "ff": (0.419, 7.75, 2.75)}
 
 
 def test_whole_datasheet(tmp_path):
@@ -267,6 +276,48 @@ def test_whole_datasheet(tmp_path):
     assert "not measured" in text
     for name in ("model_spectrum.png", "model_sndr.png", "ota1_loop_gain.png"):
         assert (tmp_path / "doc" / name).is_file()
+
+
+def test_decoupling_known_answer(tmp_path):
+    netlist = tmp_path / "top.spice"
+    netlist.write_text(".subckt top vdd vss a\nxc1 vdd vss sky130_fd_pr__cap_mim_m3_1 w=10 l=20\n"
+                       "xc2 vss vdd sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ either way round\n"
+                       "xc3 a vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30\n.ends\n")
+    # tt: 2.0 fF/um2 over 225 um2 and 0.19 fF/um over 80 um of edge
+    assert datasheet.decoupling_pf(netlist, "tt") == (2, pytest.approx((2.0 * 225 + 0.19 * 80) / 1000))
+    assert datasheet.decoupling_pf(netlist, "ff")[1] == pytest.approx((1.778 * 225 + 0.03 * 80) / 1000)
+    assert datasheet.decoupling_pf(netlist, "ss")[1] > datasheet.decoupling_pf(netlist, "tt")[1]
+
+
+@pytest.mark.parametrize("text, message", [
+    ("xc1 vdd vss sky130_fd_pr__cap_mim_m3_1 w=10\n", "no w and l"),
+    ("xc1 a vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10\n", "no sky130_fd_pr__cap_mim_m3_1 between vdd and vss"),
+])
+def test_decoupling_garbled(tmp_path, text, message):
+    netlist = tmp_path / "top.spice"
+    netlist.write_text(text)
+    with pytest.raises(DatasheetError, match=message):
+        datasheet.decoupling_pf(netlist)
+
+
+def test_top_table_takes_each_corner_its_own(tmp_path):
+    signoff = signoff_tree(tmp_path / "build")
+    table = datasheet.top_table(signoff / "top", ROOT / "analog/mod2.spice", "abc1234")
+    assert "| Area of mod2, the drawn modulator (um2) | | 232,133 |" in table
+    assert "| 0.210 | 0.296 | 0.419 |" in table
+    assert "| 1.90 | 2.26 | 2.75 |" in table
+    assert "| 76.4 | 68.3 | 60.6 |" in table
+    # droop is the corner's charge over the corner's decoupling, so it rises from ss to ff here
+    droop = next(line for line in table.splitlines() if line.startswith("| Supply droop"))
+    values = [float(cell) for cell in droop.split("|")[2:5]]
+    assert values[0] < values[1] < values[2]
+
+
+def test_top_table_missing_figure_fails(tmp_path):
+    signoff = signoff_tree(tmp_path / "build")
+    (signoff / "top/spec/mod/ff_vin_fs_0.5/command.log").write_text("supply_ma = 0.4\n")
+    with pytest.raises(DatasheetError, match="peak_supply_ma, edge_charge_pc"):
+        datasheet.top_table(signoff / "top", ROOT / "analog/mod2.spice", "abc1234")
 
 
 def test_missing_model_names_the_file(tmp_path):

@@ -127,6 +127,48 @@ def test_supply_current_average_and_peak():
     assert result["supply_ma"] == pytest.approx(0.3, abs=2e-3)
 
 
+def edge_pulses(data, charges, falling=False):
+    """i(vdd) of 0.3 mA with a 2 ns square pulse of the given charges (in turn) starting 0.5 ns after each
+    rising clock edge, or each falling edge."""
+    time = data["time"]
+    drawn = np.full_like(time, 300e-6)
+    edges = 20e-9 + PERIOD * np.arange(int(time[-1] / PERIOD) + 1) + (PERIOD / 2 if falling else 0.0)
+    for k, edge in enumerate(edges):
+        drawn[(time >= edge + 0.5e-9) & (time < edge + 2.5e-9)] += charges[k % len(charges)] / 2e-9
+    data["i(vdd)"] = -drawn
+    return data
+
+
+def test_edge_charge_known_answer():
+    # 2 pC at each rising edge, less the average's share over the 6 ns counted: the average is 0.3 mA plus
+    # 2 pC a period, and only the charge above it counts
+    result = mod_figures.figures(edge_pulses(bench_data([1, 0], 0.0), [2e-12]), BIAS_UA)
+    assert result["edge_charge_pc"] == pytest.approx(2.0 - 6e-9 * 2e-12 / PERIOD * 1e12, rel=1e-3)
+
+
+def test_edge_charge_at_falling_edges_is_not_counted():
+    result = mod_figures.figures(edge_pulses(bench_data([1, 0], 0.0), [2e-12], falling=True), BIAS_UA)
+    assert abs(result["edge_charge_pc"]) < 0.1
+
+
+def test_edge_charge_nets_out_ringing():
+    # +4 mA and -4 mA on two neighbouring samples after each rising edge: no charge
+    data = bench_data([1, 0], 0.0)
+    time = data["time"]
+    drawn = np.full_like(time, 300e-6)
+    for edge in 20e-9 + PERIOD * np.arange(int(time[-1] / PERIOD) + 1):
+        first = np.searchsorted(time, edge + 1e-9)
+        drawn[first], drawn[first + 1] = 4.3e-3, -3.7e-3
+    data["i(vdd)"] = -drawn
+    assert abs(mod_figures.figures(data, BIAS_UA)["edge_charge_pc"]) < 0.05
+
+
+@pytest.mark.parametrize("charges", [[1e-12, 3e-12], [3e-12, 1e-12]])
+def test_edge_charge_is_the_largest_in_both_orders(charges):
+    result = mod_figures.figures(edge_pulses(bench_data([1, 0], 0.0), charges), BIAS_UA)
+    assert result["edge_charge_pc"] == pytest.approx(3.0 - 6e-9 * 2e-12 / PERIOD * 1e12, rel=1e-3)
+
+
 def test_supply_current_needs_its_column():
     data = bench_data([1, 0], 0.0)
     del data["i(vdd)"]
