@@ -62,6 +62,7 @@ picture: gds
 
 core: gds model-bench
 	signoff run signoff/core.toml -j $(JOBS)
+	signoff run signoff/top.toml -j $(JOBS)
 	signoff sim $(CONFIG) pm1 --corner tt,ss,ff -j $(JOBS) --out build/core-pm1
 	signoff sim $(CONFIG) pm2 --corner tt,ss,ff -j $(JOBS) --out build/core-pm2
 	signoff sim $(CONFIG) mod --corner tt --at vin_fs=0.5 -j $(JOBS) --out build/core-mod

@@ -289,7 +289,8 @@ clock buffer, the DAC driver, the wake chain and the top level.
        arm, armb and su. On the schematic every ``mod`` figure at tt, ss and ff (input 0) printed as with the
        probes. ``bias_start`` printed the same bias current within 1e-5, while its error figure lost the start-up
        leakage term (0.4 nA, about 0.017 %), which no net shows.
-     - ``bias_startup``, ``wake``, the keeper fault
+     - ``bias_startup``, ``wake``, the keeper fault, and ``mod`` in top.toml, whose tap reads the flat net
+       xbias_nres of mod2 extracted whole
    * - U2
      - mod2's wire estimates could not pass LVS and still be simulated
      - mod2.spice held 18 ideal capacitors as wire estimates and integ1 and integ2 one each. LVS of the drawn
@@ -299,15 +300,17 @@ clock buffer, the DAC driver, the wake chain and the top level.
      - make writes copies of the three without them into build/lvs/, which top.toml's LVS reads. The values in
        mod2.spice, integ1 and integ2 are now the extraction of the drawn mod2 less the leaf cells' own, and the
        comparator and DAC driver benches take the same. ck, q and qb came out two to five times their estimates.
-     - top.toml LVS, ``comp_decision``, ``dac_charge``, ``density``, ``dc_error``
+     - top.toml LVS, ``comp_decision``, ``dac_charge``, ``density``, ``dc_error``, and ``top_density`` and
+       ``top_dc_error`` on mod2 extracted whole, which see the wiring as drawn rather than as lumped values
    * - U3
      - The planned top-level row was tighter than the leaf rows it repeats
      - The corrected estimate carries the DAC gain error. ``dac_charge`` alone allows 1.28e-3 of full scale at
        +0.5 and ``rnet1_ratio`` another 1.0e-3, so a 1e-3 row fails a design that meets both.
      - serious
      - The estimate is held within 2.5e-3 of full scale, the DAC gain share of the density budget, as a signed
-       figure at -0.5, 0 and +0.5 at every corner.
-     - ``dc_error``
+       figure at -0.5, 0 and +0.5 at every corner, and top.toml holds the same limit and the density error on
+       mod2 extracted whole at +0.5 at tt, ss and ff.
+     - ``dc_error``, ``top_dc_error``, ``top_density``
    * - V1
      - The agreement compared the model with a record that no density row saw
      - ``agree`` woke the transistors once from the operating point, while the density rows wake them after a
@@ -387,3 +390,37 @@ clock buffer, the DAC driver, the wake chain and the top level.
      - The comparator moved into the digital strip beside the DAC driver, q's column kept clear of its
        neighbours. 24.3 and 12.7 fF, 9.94 ns at ss.
      - ``comp_decision``
+   * - W5
+     - The DAC phases reached the two networks through unequal lengths
+     - Rising straight from the DAC driver's pins, dp reached rnet1 through 10.8 um less wire than dn and rnet2
+       through 9.2 um more (dpb and dnb 5.2 and 6.8 um), from the drawn coordinates.
+     - minor
+     - Each phase hops on met4 into a group of columns under the lines, placed so that dp and dn, and dpb and
+       dnb, reach each network within 1.6 um. The wiring values of the phases come from the new extraction.
+     - top.toml DRC and LVS, ``dac_edges``, ``dac_charge``
+   * - W6
+     - The decoupling was sized on a sample of ringing, at tt
+     - The 5 mA peak that sized 39 pF was the integration method's ringing on the ideal supply's current, and
+       at ff the charge of an edge, 2.74 pC, would droop the supply by 79 mV on the two MIMs at the kit's low MIM
+       capacitance, if the pins gave none of it.
+     - minor
+     - The charge above the average at each rising edge is a mod figure with tests, and a third MIM brings the
+       decoupling to 60.6 pF at ff, 45 mV.
+     - the datasheet's whole-modulator table, from the top-level runs; top.toml LVS
+   * - W7
+     - The modulator rig could not run on mod2 extracted whole
+     - The rig included mod2.spice, integ1 and integ2, which beside an extracted mod2 define the cell twice, and
+       the bias meter's tap named the hierarchical node xbias.nres, which the flat extraction calls xbias_nres.
+     - minor
+     - The deck takes the levels above the leaf cells, and the tap, from benches/mod_levels.inc or from
+       benches/mod_drawn.inc. The leaf-listed mod printed the same figures before and after.
+     - ``top_density``, ``top_dc_error``, ``density``
+   * - W8
+     - A top-level wiring slip would pass every leaf cell's check
+     - A bias line stopped 3 um short of OTA2's track leaves OTA2 unbiased and the bias output on vdd, and every
+       leaf cell still passes DRC and LVS on its own.
+     - serious
+     - top.toml's LVS compares mod2 whole with its netlist. The slip is planted as a patch.
+     - the ``top_ota2_bias_off`` fault of top.toml
+
+Every check named under Covered by for U1 to U3 and W5 to W8 ran in the CI run named in the README's Results.

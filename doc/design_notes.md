@@ -768,3 +768,87 @@ side 9 fF between them, which counts twice because they swing in opposite direct
 only moved q's coupling from ck to vdd, since ck is steady while the latch decides. The margin at ss is 0.06 ns.
 When en got its own column beside the DAC driver, its old riser was left in the script, touched q's new column,
 and LVS found en and q shorted. The riser is gone.
+
+## The top level on its own extraction
+
+signoff/top.toml runs the mod deck on mod2 extracted whole, at +0.5 of full scale at tt, ss and ff. The modulator
+rig included analog/mod2.spice, integ1 and integ2 itself, which beside an extracted mod2 would define the cell
+twice, so the deck now takes the levels above the leaf cells from a file of its own: benches/mod_levels.inc (the
+three netlists, for every configuration that lists leaf cells) or benches/mod_drawn.inc (none, for top.toml,
+through `model/run.py mod --drawn-top`). Extraction names the bias cell's node xbias_nres, so the bias meter's tap
+moved into the two files. On the leaf-listed configuration, mod at tt and +0.5 printed every figure in the same
+digits before and after the split (4f9cfce beside the change, one run each). The top-level bench does not run the
+model, whose block parameters come from benches on the leaf cells.
+
+In the CI run of 75e3a3a the three top-level points met both rows: density error 0.0078, 0 and 0.0078 at tt, ss
+and ff, and a corrected estimate 8.1e-5, 3.1e-4 and 2.4e-4 of full scale above the input. The leaf-listed runs at
++0.5 read -5.4e-4, 3.1e-4 and -1.8e-4, so at tt the drawn wiring moves the estimate by 6.2e-4 of full scale
+against the lumped wiring values, within the 2.5e-3 budget. A top-level run took 221 s of CPU against 297 s for a
+leaf-listed `mod` run in the same CI, which also runs the model and, once a corner, its block decks.
+
+### DAC phases
+
+Each DAC driver output rose straight from its pin to its switch-row line, where the line runs on to rnet1 on the
+left and rnet2 on the right. dp's pin lies 10 um left of dn's, so dp reached rnet1 through 10.8 um less wire than
+dn, and rnet2 through 9.2 um more; dpb and dnb were 5.2 and 6.8 um apart (from the drawn coordinates). Each output
+now hops on met4 to a group of columns 0.8 um apart under the lines. dp moves right and dn left, so the hop adds to
+dp's way to rnet1 what its place saves, and to dn's way to rnet2. With dp meeting its line where the two ways to
+rnet1 balance and dn 0.8 um from there, dp and dn reach rnet1 through equal lengths and rnet2 within 1.6 um, and
+dpb and dnb likewise. The lengths are to the ends of the networks' own tracks; inside the cells the p and n switches are
+drawn alike. dz and dzb hop first, out to either side, because a column may rise past another's lower part only
+where that one has already hopped away: with dz and dzb moved inwards the order of the hops had no solution. DRC
+and LVS passed on the first build. Extracted, the six phases carry 48.1 to 60.3 fF of top-level wiring (44.6 to
+58.6 before); dpb and dnb still differ by 12 fF, from their neighbours in the p row rather than their lengths.
+The electrical weight of either is small: a pulse is framed by one phase's own two edges, so a delay common to
+both edges does not change its charge, and 10 um of met2 adds about 3 ohm.
+
+### Decoupling
+
+The largest sample of i(vdd) is no measure of the peak supply current. At ff it read 7.78 mA one time step before
+-3.37 mA: the integration method rings on the ideal supply's current at the clock edge, and the 5 mA "for about
+0.6 ns" on which the two MIMs were sized at tt was the same ringing. The charge drawn above the average from 1 ns
+before to 5 ns after each rising clock edge nets the swings out; it is now a mod figure (edge_charge_pc, with
+tests on a known pulse, pulses at the falling edge, unequal pulses in both orders and ringing that nets to
+nothing). In the CI run of 75e3a3a the largest edge drew 1.68, 2.26 and 2.74 pC at ss, tt and ff. The two MIMs
+give 35 pF at ff's low MIM capacitance (1.778 fF/um2), 79 mV of droop if the pins gave none of that charge. A
+third MIM, 91 by 159 um in the free space right of OTA2 under the bias cell, with its top plate on a met4 strap
+down to the switch rows' vdd line and its bottom plate tied to the vss column that screens rnet2's output spines,
+brings the decoupling to 68.3 pF typical and 60.6 pF at ff, 45 mV. DRC and LVS passed on the first build.
+
+### The planted top-level slip
+
+tests/faults/top_ota2_bias_off.patch stops the bias line to OTA2 3 um short of OTA2's bias track. Its via then
+lands on OTA2's vdd track, and LVS reported vdd holding an nfet drain of the bias cell's output mirror, with ib1
+and ib2 unmatched. The comment in the patch first said only that the line was left off OTA2, and now says where
+the via lands.
+
+## CI time with the whole modulator drawn
+
+The CI run of 75e3a3a, pinned to two CPUs beside nine tt `mod` runs of a180eb7 on a CPU of their own, took 6265 s
+of CPU against their 388.5 s average: 16.1 mod-units, over the 15 allowed. The three top-level `mod` runs added
+1.7 units and mod2's DRC, LVS, extraction and planted slip about 0.7. The `mod` runs of hursd2.toml are 6.9 units,
+so the cuts were tried on the modulator rig, each on the tt `mod` run at +0.5 of full scale beside a run of the
+unchanged rig. A run's time moved by up to 10 % from one batch to the next with the machine's other work, so the
+number of time points (ngspice's data rows) was read beside it.
+
+| Attempt | Time points | ngspice time beside the unchanged rig | Estimate moved (of full scale) | Kept |
+|---|---|---|---|---|
+| unchanged rig | 27420 | | | |
+| step limit 20 ns instead of 10 ns | not read | 266 s against 260 s | 1.8e-5 | no, no gain |
+| method=gear | not read | 350 s against 260 s | 8.3e-4 | no, slower and moved too far |
+| abstol=1e-9 | 27391 | 236 s against 211 s | 2.6e-5 | no, no gain |
+| abstol=1e-10 | 27385 | 210 s against 237 s, then 228 s against 211 s | 3.5e-6 | no, inside the scatter |
+| abstol=1e-10 and vntol=1e-5 | 27386 | 226 s against 211 s | 1.0e-6 | no |
+| no decision breakpoints | 20822 | 196 s against 237 s | 7.2e-3 | no, the stall of design review V6 |
+| breakpoints from 1.7 ns after the edge, not 0.3 ns before | 25966 | 205 s against 209 s | 2.5e-4, and the density one count | no, under 5 % |
+| breakpoints 2.5 ns apart instead of 2 ns | 26271 | 192 s against 209 s | 1.7e-4 | no, under 5 % |
+
+Most of the time points come with the decision breakpoints, which keep the step near 0.2 ns over the first 10 ns
+of each period, and without them a decision that stalls near the latch's balance point costs the estimate a
+whole count. The two looser spacings took 4 to 5 % of the points off at one point, less than the 7 % that the CI
+is over, and each loosens the guard against the stall. No cut was kept, and the CI time stays on the pending list
+with its figure. With reltol=2e-3 (tried with the leaf cells drawn) the attempts on the rig are three and more.
+
+The gear run shows how far the integration method alone moves the corrected estimate at this tolerance: 8.3e-4 of
+full scale, near a third of the 2.5e-3 row. That is a candidate among the transient's own tolerances when the
+model is closed against the transistors.
