@@ -422,5 +422,14 @@ clock buffer, the DAC driver, the wake chain and the top level.
      - serious
      - top.toml's LVS compares mod2 whole with its netlist. The slip is planted as a patch.
      - the ``top_ota2_bias_off`` fault of top.toml
+   * - W9
+     - The fully drawn modulator is noisier than the model
+     - The ``make sine`` record of 9b1bf02, every leaf cell extracted, holds its in-band noise at -79.1 dBFS,
+       7 dB above the quiet model and the record with only ota1 and rnet1 drawn, and its SNDR at 74.8 dB against
+       the model's 80.9 dB. The SNDR row is judged on the model and does not see the gap.
+     - serious
+     - Not fixed: the record is in the datasheet, and the cause is traced when the model is closed against the
+       transistors.
+     - ``make sine`` (outside CI); pending, model-closed
 
 Every check named under Covered by for U1 to U3 and W5 to W8 ran in the CI run named in the README's Results.

@@ -82,21 +82,26 @@ whole modulator's area, average supply current, charge drawn at a clock edge and
 of droop at ff if the supply pins gave none of the edge's 2.74 pC) are in the datasheet. The crossings of the operating
 ranges, with the modulator at each, are in doc/crossings.md.
 
-Outside CI, `make sine` on commit 25985d1 ran the transistor modulator (drawn core extracted) at tt with a -6 dBFS
-sine over 8,192 clocks, in 3521 s of CPU, beside the model with its noise off on the same record.
+Outside CI, `make sine` on a fresh clone of commit 9b1bf02 ran the fully drawn modulator (every leaf cell
+extracted, the wiring between them from analog/mod2.spice) at tt with a -6 dBFS sine over 8,192 clocks, in 6552 s
+of CPU, beside the model with its noise off on the same record. The earlier record, on commit 25985d1 with only
+ota1 and rnet1 drawn, took 3521 s. The target ended in an error by its own check, since the two SNDRs differ by more
+than 3 dB.
 
-| Figure | Transistors | Model |
-|---|---|---|
-| SNDR | 77.6 dB | 78.5 dB |
-| In-band noise | -85.8 dBFS | -88.1 dBFS |
-| Second / third harmonic | -85.7 / -89.0 dBc | -90.3 / -92.5 dBc |
+| Figure | Transistors, fully drawn | Model (9b1bf02) | Transistors, ota1 and rnet1 drawn (25985d1) | Model (25985d1) |
+|---|---|---|---|---|
+| SNDR | 74.8 dB | 80.9 dB | 77.6 dB | 78.5 dB |
+| In-band noise | -79.1 dBFS | -86.2 dBFS | -85.8 dBFS | -88.1 dBFS |
+| Second / third harmonic | -86.0 / -86.6 dBc | -93.6 / -89.1 dBc | -85.7 / -89.0 dBc | -90.3 / -92.5 dBc |
 
-This is one record against one record, which resolves none of these differences. With h2 to h4 left out, an
-8,192-clock record keeps about 10 noise bins, and the jitter noise in a harmonic's 5-bin lobe is about -91 dBc at
--6 dBFS, so neither record's h3 stands clear of its noise (finding U4 of the design review, whose quiet model over
-16 clock-jitter seeds at tt scattered by 1.1 dB rms in SNDR; that spread was not rerun here). The 0.9 dB SNDR gap
-and the 3.5 to 4.5 dB harmonic gap are therefore not a finding about the model. The comparison against a spread
-over seeds, and on jitter-free low-tone records for the harmonics, is on the pending list (model-closed).
+One record against one resolves little: with h2 to h4 left out an 8,192-clock record keeps about 10 noise bins,
+and the quiet model over 16 clock-jitter seeds at tt scattered by 1.1 dB rms in SNDR (finding U4 of the design
+review; that spread was not rerun here), so neither record's harmonics stand clear of their noise. The in-band
+noise of the fully drawn transistors is another matter: 6.7 dB above the earlier transistor record and 7.0 dB above
+the model, far outside that scatter. Something that the blocks drawn since (OTA2, rnet2, the comparator, bias, clock
+buffer, DAC driver, wake chain and the top-level wiring) add is not in the model, and the SNDR row, which is
+judged on the model, does not see it. This record's 74.8 dB is 0.8 dB over the specification's 74. Tracing it is
+on the pending list (model-closed), with the comparison on records that resolve what they report.
 
 ### Run time
 
@@ -157,16 +162,19 @@ and the klayout module, from requirements.txt), and installs python3-venv with a
 
 CI (.ci/run) installs what it uses and runs `make test`.
 
-With every leaf cell and mod2 drawn, `make test` ran from fresh clones with an empty HOME through .ci/run (d212abe
-and 7188677), and with it `make gds`; the other targets were not run from a fresh clone for them. These targets were
-run from fresh clones with an empty HOME for the drawn second integrator and comparator:
+With every leaf cell and mod2 drawn, these targets ran from fresh clones with an empty HOME: `make test` through
+.ci/run (75e3a3a pinned to two CPUs, and 0e80c62 on eight), `make typ` and `make core` (0e80c62, which ended in
+SIGNOFF PASS on core.toml and top.toml), and `make sine` (9b1bf02, its Python environment linked from another
+checkout), and with them `make gds` and `make model-bench`. The other targets were not run from a fresh clone in
+this state. These targets were run from fresh clones with an empty HOME for the drawn second integrator and
+comparator:
 `make test` (through .ci/run, bb2e5e1), `make typ`, `make model`, `make core`, `make picture`, `make corners` and `make crossings`
 (bb2e5e1; `make corners` stopped at its mismatch samples, whose fix is described in doc/design_notes.md, "The mod
 bench in a mismatch sample", and its mismatch step was then rerun for one sample), `make model-bench`, `make
 technique` and `make decim`, which runs the flow (ca3744c, whose model and
-decimator sources are those of bb2e5e1), and `make gds` inside each of them. `make datasheet` ran in the CI clone
-after its run. `make sine` was not run (over an hour of CPU), but the model bench build that stopped it on a fresh
-clone now runs first in `make test`, into an empty folder.
+decimator sources are those of bb2e5e1), and `make gds` inside each of them; `make sine` was not run for that
+state. doc/datasheet.md now comes from scripts/datasheet.py (what `make datasheet` runs) on the build folder of the
+CI run of 75e3a3a.
 
 ## Layout of the repository
 

@@ -852,3 +852,18 @@ with its figure. With reltol=2e-3 (tried with the leaf cells drawn) the attempts
 The gear run shows how far the integration method alone moves the corrected estimate at this tolerance: 8.3e-4 of
 full scale, near a third of the 2.5e-3 row. That is a candidate among the transient's own tolerances when the
 model is closed against the transistors.
+
+## The fully drawn modulator on a sine
+
+`make sine` ran once on a fresh clone of 9b1bf02, every leaf cell extracted and the wiring between them from
+analog/mod2.spice, in 6552 s of CPU (3521 s with only ota1 and rnet1 drawn). The transistors read 74.8 dB SNDR at
+-6 dBFS with the in-band noise at -79.1 dBFS, against 80.9 dB and -86.2 dBFS in the quiet model over the same
+record, and -85.8 dBFS in the transistor record of 25985d1. The target stops at its own 3 dB check on the SNDR
+gap. The harmonics of one 8,192-clock record do not stand clear of their noise (design review U4), but 7 dB of
+in-band noise is far outside the 1.1 dB rms that one record scatters by, so the drawn blocks add an error that the
+model does not carry. No cause is settled. An error of the DAC charge that depends on the bits before it enters
+unshaped, and one of 1e-3 of full scale from pulse to pulse, spread over the Nyquist band, leaves about -81 dBFS in
+20 kHz, so the DAC driver and the switches with their drawn wiring are the first to swap for their schematics in a
+shorter transistor record; the comparator's built-in offset and its slow decisions at small inputs are shaped by
+the loop and come after. The trace belongs with closing the model (pending, model-closed). The density, DC error
+and agreement rows, which read 256 clocks at DC, do not see it, and the SNDR row is judged on the model.
