@@ -163,7 +163,7 @@ and the klayout module, from requirements.txt), and installs python3-venv with a
 CI (.ci/run) installs what it uses and runs `make test`.
 
 With every leaf cell and mod2 drawn, these targets ran from fresh clones with an empty HOME: `make test` through
-.ci/run (75e3a3a pinned to two CPUs, and 0e80c62 on eight), `make typ` and `make core` (0e80c62, which ended in
+.ci/run (75e3a3a pinned to two CPUs, and 0e80c62 and 889a23a on eight, 1574 s for the last), `make typ` and `make core` (0e80c62, which ended in
 SIGNOFF PASS on core.toml and top.toml), and `make sine` (9b1bf02, its Python environment linked from another
 checkout), and with them `make gds` and `make model-bench`. The other targets were not run from a fresh clone in
 this state. These targets were run from fresh clones with an empty HOME for the drawn second integrator and
