@@ -56,10 +56,14 @@ def crossings(time, value, level, rising):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
+def running_integral(time, value):
+    """Integral of value from the first sample to each sample (trapezoidal)."""
+    return np.concatenate(([0.0], np.cumsum(np.diff(time) * (value[1:] + value[:-1]) / 2)))
+
+
 def period_means(time, value, edges):
     """Mean of value over each interval between consecutive edges (trapezoidal)."""
-    cumulative = np.concatenate(([0.0], np.cumsum(np.diff(time) * (value[1:] + value[:-1]) / 2)))
-    area = np.interp(edges, time, cumulative)
+    area = np.interp(edges, time, running_integral(time, value))
     return np.diff(area) / np.diff(edges)
 
 
@@ -168,8 +172,7 @@ def edge_charge(data, supply, window, average):
         raise BenchError("no rising clock edge inside the density window")
     # The net charge, not its positive part: the current rings by a few mA from sample to sample at the
     # edge (the integration method's, since the supply is ideal), and the swings cancel.
-    excess = drawn - average
-    cumulative = np.concatenate(([0.0], np.cumsum(np.diff(time) * (excess[1:] + excess[:-1]) / 2)))
+    cumulative = running_integral(time, drawn - average)
     charge = np.interp(rises + EDGE_AFTER, time, cumulative) - np.interp(rises - EDGE_BEFORE, time, cumulative)
     return float(charge.max())
 
