@@ -431,5 +431,11 @@ clock buffer, the DAC driver, the wake chain and the top level.
      - Not fixed: the record is in the datasheet, and the cause is traced when the model is closed against the
        transistors.
      - ``make sine`` (outside CI); pending, model-closed
+   * - W10
+     - Wake edges counted on the gated clock
+     - en rose while clk was high; ready rose on the fourth clk edge, not the fifth or sixth stated.
+     - minor
+     - Ports text counts clk pin edges.
+     - text only, no bench
 
 Every check named under Covered by for U1 to U3 and W5 to W8 ran in the CI run named in the README's Results.

@@ -35,8 +35,11 @@ within 0.15 ns, which is what the DAC gain budget leaves, and the clock buffer p
 | q | output | bitstream, 1 means +1. Stable from the comparator decision until the next rising clock edge, so it is sampled on the falling edge |
 | ready | output | high once the integrators are released, synchronous to clk |
 
-The wake logic releases the integrators on the fifth rising clock edge after en, or on the sixth when en rises just
-before the clock falls.
+The wake logic counts the rising edges of clk gated by en, and releases the integrators and raises ready on the
+fifth edge it counts. When en rises while clk is low, that is the fifth rising edge of clk after en. When en rises
+while clk is high, the gated clock rises with en and counts as the first edge, so ready rises on the fourth rising
+edge of clk after en, or on the fifth when en rises just before clk falls, where the gated clock's first pulse is a
+runt that the first stage misses.
 
 The decimator (rtl/sinc3.sv) runs every register on the falling clock edge, half a period away from the rising edge
 that changes q.
